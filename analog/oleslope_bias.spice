@@ -1,0 +1,36 @@
+* oleslope beta-multiplier reference
+.subckt oleslope_bias VDD VSS IBCMP NBIAS
+
+* PMOS mirror
+* L of 8 um keeps the mirror's output conductance low for the line change.
+XMP1 VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XMP2 VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+
+* NMOS pair, ratio 1 to 4
+XMN1 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2A VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2B VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2C VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2D VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* source resistor sets Iref
+XRS RS VSS VSS sky130_fd_pr__res_high_po w=1 l={rs_l}
+
+* start-up
+* The pull-up is a stack of long standard-threshold PMOS, which keeps its
+* DC current near 0.2 uA at every corner. Single devices of L 20 um fail the
+* ss model's parameter check. MS3 returns to VN, so once VN is up its gate sits below
+* its source and it releases completely.
+XMS1A SA VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMS1B SB VSS SA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMS1C ST VSS SB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMS2 ST VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMS3 VP ST VN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* comparator bias output
+XMP3 IBCMP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+
+* OTA sink reference, quarter of Iref
+XMP4 NBIAS VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMN3 NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends oleslope_bias

@@ -1,0 +1,101 @@
+* oleslope OTA gain and loop phase margin
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../analog/oleslope_core.spice
+.include ../analog/oleslope_bias.spice
+.include ../analog/oleslope_ota.spice
+.include ../analog/oleslope_rc.spice
+.include ../analog/oleslope_switch.spice
+
+VDD VDD 0 {vdd}
+
+* open-loop gain at four output levels
+* Each core sits in a DC-only loop (1 GH) whose level shift holds OUT at
+* the level. The AC drive reaches INN through 1 F.
+.subckt gaincell VDD OUT level=0.6
+VCM CM 0 1.0
+RCM CM INP 1k
+XCORE VDD 0 INP INN OUT IB oleslope_core
+XIB IB IB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCMP 0 OUT 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+VSHIFT FB OUT {1.0-level}
+LFB FB INN 1e9
+CAC INN DRIVE 1
+VAC DRIVE 0 dc 0 ac 1
+.ends gaincell
+XG1 VDD OUT1 gaincell level=0.35
+XG2 VDD OUT2 gaincell level=0.6
+XG3 VDD OUT3 gaincell level=0.85
+XG4 VDD OUT4 gaincell level=1.1
+
+* integrate loop
+* S_in and S_mid closed. A 1 GH choke across C_int holds the operating point.
+VCMI CMI 0 1.0
+RCMI CMI VCMI_N 1k
+VINI VINI 0 1.25
+RINI VINI VINI_N 1k
+VREFI VREFI 0 0.5
+RREFI VREFI VREFI_N 1k
+XCI VDD 0 VCMI_N INNI OUTI IBI oleslope_core
+XIBI IBI IBI 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCMPI 0 OUTI 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRCI 0 XI SUMI OUTI oleslope_rc
+XSINI VDD 0 VINI_N XI VDD oleslope_switch
+XSREFI VDD 0 VREFI_N XI 0 oleslope_switch
+XSRST1I VDD 0 SUMI MI 0 oleslope_switch
+XSRST2I VDD 0 MI OUTI 0 oleslope_switch
+XSMIDI VDD 0 MI VCMI_N VDD oleslope_switch
+LDCI SUMI OUTI 1e9
+VINJI INNI SUMI dc 0 ac 1
+
+* reset loop
+* S_rst1 and S_rst2 closed, so the OTA follows through both switches.
+VCMR CMR 0 1.0
+RCMR CMR VCMR_N 1k
+VINR VINR 0 1.25
+RINR VINR VINR_N 1k
+VREFR VREFR 0 0.5
+RREFR VREFR VREFR_N 1k
+XCR VDD 0 VCMR_N INNR OUTR IBR oleslope_core
+XIBR IBR IBR 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCMPR 0 OUTR 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRCR 0 XR SUMR OUTR oleslope_rc
+XSINR VDD 0 VINR_N XR 0 oleslope_switch
+XSREFR VDD 0 VREFR_N XR 0 oleslope_switch
+XSRST1R VDD 0 SUMR MR VDD oleslope_switch
+XSRST2R VDD 0 MR OUTR VDD oleslope_switch
+XSMIDR VDD 0 MR VCMR_N 0 oleslope_switch
+VINJR INNR SUMR dc 0 ac 1
+
+.control
+set num_threads=1
+op
+echo "out_level_v = $&v(out1) $&v(out2) $&v(out3) $&v(out4)"
+ac dec 20 0.1 1e9
+
+* gain at 1 Hz, where both the choke and the coupling cap are out of the way
+let g1 = db(v(out1)/v(xg1.inn))
+let g2 = db(v(out2)/v(xg2.inn))
+let g3 = db(v(out3)/v(xg3.inn))
+let g4 = db(v(out4)/v(xg4.inn))
+meas ac dc_gain_db find g1 at=1
+meas ac dc_gain_db find g2 at=1
+meas ac dc_gain_db find g3 at=1
+meas ac dc_gain_db find g4 at=1
+
+* loop gain by voltage injection, T = -v(sum)/v(inn)
+let ti = -v(sumi)/v(inni)
+let tidb = db(ti)
+let tiph = 180/pi*cph(ti)
+meas ac ugf_integrate_hz when tidb=0 cross=last
+meas ac phase_integrate find tiph when tidb=0 cross=last
+let tr = -v(sumr)/v(innr)
+let trdb = db(tr)
+let trph = 180/pi*cph(tr)
+meas ac ugf_reset_hz when trdb=0 cross=last
+meas ac phase_reset find trph when trdb=0 cross=last
+let pmi = 180 + phase_integrate
+let pmr = 180 + phase_reset
+echo "phase_margin_deg = $&pmi"
+echo "phase_margin_deg = $&pmr"
+.endc
+.end

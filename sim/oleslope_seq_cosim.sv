@@ -1,0 +1,35 @@
+// oleslope sequencer wrapper for d_cosim
+`timescale 1ns / 1ps
+
+// Keep one input vector and one output vector, because d_cosim maps
+// vector ports by position, most significant bit first.
+module oleslope_seq_cosim (
+    input  wire [3:0]  din,
+    output wire [14:0] dout
+);
+
+    wire       clk   = din[3];
+    wire       rst_n = din[2];
+    wire       en    = din[1];
+    wire       cmp   = din[0];
+    wire       phi_rst, phi_mid, phi_in, phi_ref, valid, ovf, udf;
+    wire [7:0] code;
+
+    oleslope_seq sequencer (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .en     (en),
+        .cmp    (cmp),
+        .phi_rst(phi_rst),
+        .phi_mid(phi_mid),
+        .phi_in (phi_in),
+        .phi_ref(phi_ref),
+        .code   (code),
+        .valid  (valid),
+        .ovf    (ovf),
+        .udf    (udf)
+    );
+
+    assign dout = {phi_rst, phi_mid, phi_in, phi_ref, valid, ovf, udf, code};
+
+endmodule
