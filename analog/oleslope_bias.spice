@@ -4,17 +4,24 @@
 * PMOS mirror
 * L of 8 um keeps the mirror's output conductance low for the line change.
 XMP1 VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XMP2 VN VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XMP2 VC VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * NMOS pair, ratio 1 to 4
 XMN1 VN VN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN2A VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN2B VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN2C VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMN2D VP VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2A ND VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2B ND VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2C ND VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN2D ND VN RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* cascode on the 4x side
+* The weak-inversion pair has a gds/Id near 0.1 /V, which alone gave a 3.5%
+* line change. XMN1B stacks a second diode on VN to bias the cascode, so the
+* supply change lands on XMP2 instead.
+XMN1B VC VC VN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XMC VP VC ND VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * source resistor sets Iref
-XRS RS VSS VSS sky130_fd_pr__res_high_po w=1 l={rs_l}
+XRS RS VSS VSS sky130_fd_pr__res_high_po w=1 l=49
 
 * start-up
 * The pull-up is a stack of long standard-threshold PMOS, which keeps its

@@ -23,8 +23,8 @@ XMT6 T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=1
 XM1 D1N INP T1 VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XM2 D1P INN T1 VSS sky130_fd_pr__nfet_01v8 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 * long loads, since pfet_01v8_lvt mismatch dominates
-XML1 D1N D1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 as=3.48 ad=3.48 ps=24.58 pd=24.58
-XML2 D1P D1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=4 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XML1 D1N D1N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=6 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XML2 D1P D1P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=6 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * second stage
 XMT7 T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -33,6 +33,8 @@ XM3 D2P D1N T2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 
 XM4 D2N D1P T2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XML3 D2P D2P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XML4 D2N D2N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMX3 D2P D2N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMX4 D2N D2P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * clock inverter
 XMCN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

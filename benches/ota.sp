@@ -69,7 +69,6 @@ VINJR INNR SUMR dc 0 ac 1
 .control
 set num_threads=1
 op
-echo "out_level_v = $&v(out1) $&v(out2) $&v(out3) $&v(out4)"
 ac dec 20 0.1 1e9
 
 * gain at 1 Hz, where both the choke and the coupling cap are out of the way
