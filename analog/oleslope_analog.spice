@@ -1,7 +1,5 @@
 * oleslope analog top level
 .include oleslope_core.spice
-.include oleslope_bias.spice
-.include oleslope_ota.spice
 .include oleslope_comparator.spice
 .include oleslope_switch.spice
 .include oleslope_rc.spice
@@ -29,5 +27,4 @@ XCMP VDD VSS OUT INN CLK IBCMP CMP oleslope_comparator
 
 * wire loads
 Cw_m M VSS 10f
-Cw_ibcmp IBCMP VSS 20f
 .ends oleslope_analog

@@ -39,8 +39,8 @@ echo "running decisions, kickback, hold and supply current"
 tran 0.05n 1375n 0 0.05n
 meas tran vdd_now find v(vdd) at=1n
 let vmid = vdd_now/2
-meas tran t_rise trig v(clk) val=$&vmid fall=2 targ v(out) val=$&vmid rise=1
-meas tran t_fall trig v(clk) val=$&vmid fall=3 targ v(out) val=$&vmid fall=1
+meas tran t_rise trig v(clk) val=$&vmid fall=1 td=350n targ v(out) val=$&vmid rise=1 td=350n
+meas tran t_fall trig v(clk) val=$&vmid fall=1 td=600n targ v(out) val=$&vmid fall=1 td=600n
 let delay_rise_ns = t_rise*1e9
 let delay_fall_ns = t_fall*1e9
 echo "delay_ns = $&delay_rise_ns"

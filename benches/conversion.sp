@@ -37,7 +37,7 @@ Aread [d_valid d_ovf d_udf d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_cod
 
 Xadc vdd 0 vin vcm vrefn clk phi_rst phi_mid phi_in phi_ref cmp oleslope_analog
 
-.tran 1n {frame_end + 0.3u}
+.tran 10n {frame_end + 0.3u}
 .save v(valid) v(ovf) v(udf) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(Vdd) v(xadc.out) v(xadc.inn) v(cmp) v(phi_in) v(phi_ref)
 

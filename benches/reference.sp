@@ -15,16 +15,5 @@ XCORE VDD 0 INP OUT OUT IB oleslope_core
 VIB IB IBD 0
 XIBD IBD IBD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-.control
-set num_threads=1
-dc VDD 1.62 1.98 0.01
-let ib = i(vib)
-meas dc ib_max max ib
-meas dc ib_min min ib
-meas dc ib_nom find ib at=1.8
-let line = 100*(ib_max - ib_min)/ib_nom
-let iref = 1e6*ib_nom
-echo "line_pct = $&line"
-echo "iref_ua = $&iref"
-.endc
+.include reference.inc
 .end

@@ -18,18 +18,5 @@ XCORE VDD 0 INP OUT OUT IB oleslope_core
 VIB IB IBD 0
 XIBD IBD IBD 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-.save v(vdd) v(out) i(vib) @m.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8_lvt[id]
-.tran {ramp_s/1000} {ramp_s+20u} 0 {ramp_s/200+10n}
-
-.control
-set num_threads=1
-run
-let n = length(time) - 1
-let ib_end = i(vib)[n]
-let is_end = abs(@m.xcore.xbias.xms3.msky130_fd_pr__nfet_01v8_lvt[id][n])
-let iref = 1e6*ib_end
-let release = 100*is_end/ib_end
-echo "iref_ua = $&iref"
-echo "release_pct = $&release"
-.endc
+.include startup.inc
 .end

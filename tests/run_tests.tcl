@@ -66,13 +66,15 @@ proc check {deck log} {
                 if {[llength $numbers] == [llength $got]} { lappend problems "$name gave $got where it must fail" }
             }
             -each {
+                set tolerance 0.001
+                regexp {^(.*)\swithin\s+(\S+)\s*$} $wanted -> wanted tolerance
                 set wanted [string trim $wanted]
                 if {[llength $numbers] != [llength $got] || [llength $got] != [llength $wanted]} {
                     lappend problems "$name is {$got}, expected {$wanted}"
                     continue
                 }
                 foreach value $got expected $wanted {
-                    if {abs($value - $expected) > 0.001} { lappend problems "$name is {$got}, expected {$wanted}"; break }
+                    if {abs($value - $expected) > $tolerance} { lappend problems "$name is {$got}, expected {$wanted}"; break }
                 }
             }
             default {

@@ -1,0 +1,26 @@
+start-up measures with no bias current
+* expect-fail release_pct
+.param vdd=1.8 ramp_s=1e-6
+
+* VIB carries 4 uA once the supply is up
+VDD VDD 0 pwl(0 0 {ramp_s} {vdd})
+VIB IB 0 0
+Rbias VDD 0 450k
+
+* the start-up device of the probe, as a level-1 part drawing 12.5 uA
+.model level1 nmos level=1 kp=100u vto=0.5 lambda=0
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b
+msky130_fd_pr__nfet_01v8_lvt d g s b level1 w=1u l=1u
+.ends
+.subckt bias vdd
+Vgate g 0 1.0
+xms3 vdd g 0 0 sky130_fd_pr__nfet_01v8_lvt
+.ends
+.subckt core vdd
+xbias vdd bias
+.ends
+XCORE VDD core
+VOUT OUT 0 1.0
+
+.include ../../benches/startup.inc
+.end
