@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/oleslope.toml
 CORNER  ?= tt
 
-.PHONY: all build sim tests test crossings range clean
+.PHONY: all build sim tests test range clean
 
 all: build
 
@@ -17,7 +17,13 @@ build/seq.vvp: rtl/oleslope_seq.sv sim/oleslope_seq_cosim.sv
 
 # Run one mid-scale conversion
 sim: build
-	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER) --at vin_fs=0.5
+	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER) --samples 0 --at vin_fs=0.5
+
+# Run out-of-range frames, each followed by a mid-scale frame (outside CI)
+range: build
+	$(SIGNOFF) sim $(CONFIG) range --corner tt --samples 0 --at vin_first_fs=-0.2 --out build/range/under
+	$(SIGNOFF) sim $(CONFIG) range --corner tt --samples 0 --at vin_first_fs=1.2 --out build/range/over
+	$(SIGNOFF) sim $(CONFIG) range --corner ss_cold --samples 0 --at vin_first_fs=-2 --out build/range/zero
 
 # Run the short tests of the benches' own measurements
 tests: build
