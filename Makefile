@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/oleslope.toml
 CORNER  ?= tt
 
-.PHONY: all build sim tests test range clean
+.PHONY: all build sim tests test range ripple-sweep clean
 
 all: build
 
@@ -24,6 +24,14 @@ range: build
 	$(SIGNOFF) sim $(CONFIG) range --corner tt --samples 0 --at vin_first_fs=-0.2 --out build/range/under
 	$(SIGNOFF) sim $(CONFIG) range --corner tt --samples 0 --at vin_first_fs=1.2 --out build/range/over
 	$(SIGNOFF) sim $(CONFIG) range --corner ss_cold --samples 0 --at vin_first_fs=-2 --out build/range/zero
+
+# Run the ripple at every 62.5 ns of its 1 us period (outside CI)
+RIPPLE_DELAYS := 0,62.5,125,187.5,250,312.5,375,437.5,500,562.5,625,687.5,750,812.5,875,937.5
+ripple-sweep: build
+	for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim $(CONFIG) ripple --corner $$corner --samples 0 --at ripple_delay_ns=$(RIPPLE_DELAYS) \
+	        --out build/ripple-sweep/$$corner || exit 1; \
+	done
 
 # Run the short tests of the benches' own measurements
 tests: build

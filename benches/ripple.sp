@@ -8,9 +8,9 @@ oleslope supply ripple bench
 .param frame={533*tclk}
 .param frame_end={0.25u + 532*tclk}
 
-* supply with a 50 mV square from the second frame on
-* The frame is 533 clocks against a 4-clock ripple period, so each later
-* frame meets the ripple one clock later, and four frames cover every alignment.
+* supply with a 50 mV square in the second frame
+* The ripple period is four clocks, so a delay of one clock more meets the
+* strobes at another alignment, as the next frame would on silicon.
 Vdd vdd_clean 0 {vdd}
 Vripple vdd vdd_clean pulse(0 50m {frame_end + ripple_delay_ns*1n} 5n 5n 495n 1u)
 
@@ -42,7 +42,7 @@ Aread [d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 
 Xadc vdd 0 vin vcm vrefn clk phi_rst phi_mid phi_in phi_ref cmp oleslope_analog
 
-.tran 10n {frame_end + 4*frame + 0.3u}
+.tran 10n {frame_end + frame + 0.3u}
 .save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(vdd) v(xadc.out) v(xadc.inn) v(cmp) v(clk)
 

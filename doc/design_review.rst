@@ -19,7 +19,7 @@ First review
      - A 50 mV VDD edge reaches OUT almost whole through Cc, and against a fixed VCM the comparator sees about 12 mV at the next strobe, so mid-scale reads 5 to 12 LSB low when a rising edge lands on a strobe.
      - serious
      - The comparator's reference input is the summing node INN, with C_int's top plate on INN, so only C_INN / C_int of the step (at most 1.5%) is differential. The comparator is budgeted for a 50 mV step on both inputs and VDD at the strobe.
-     - ``supply_ripple`` at four phases and three corners, each over four frames so that every clock alignment of the ripple is met, and the ripple bench's ``out_less_inn_mv`` at the first strobe after a ripple edge.
+     - ``supply_ripple`` at four phases and three corners, and the ripple bench's ``ripple_at_strobe_mv``, OUT less INN at the first strobe after the ripple edge next to the mid-scale crossing, less the same in the clean frame.
    * - R2
      - Against a fixed VCM the code moves 1.37 LSB per mV of OTA offset at 0.25 of full scale, so 3 sigma of offset reaches 4.65 LSB before systematic error.
      - moderate
@@ -61,12 +61,12 @@ Second review
    * - S1
      - The ripple period is four clocks, but one sweep over one clock period meets only one of the four alignments of ripple edges to strobes. At the 125 ns point the strobe next to the crossing may see no edge at all, while on silicon the alignment moves one clock each frame.
      - serious
-     - The ripple bench converts one clean frame and then four rippled frames. A frame is 533 clocks, so each rippled frame meets the ripple one clock later, and all four alignments are judged at every locked phase.
-     - ``supply_ripple``, four values of ``code_shift_lsb`` at each point.
+     - The ripple bench converts one clean frame and then one rippled frame. The 125 ns point is also run one, two and three clocks later, the alignments that the next three frames meet on silicon, and a further point puts each ripple edge so that it ends 5 ns before a strobe. Every 62.5 ns of the ripple period is run outside CI.
+     - ``supply_ripple``, ``supply_ripple_alignment`` (375, 625 and 875 ns, every corner), ``supply_ripple_edge_before_strobe`` (115 ns, tt and ss_cold), and ``make ripple-sweep``.
    * - S2
      - The ripple budget (0.75 mV from INN capacitance and 0.5 mV from the comparator) is 1.36 LSB of ramp at ss_cold, but a part whose crossing lies 0.4 clock before a strobe has only 1 LSB of margin, so a shift of 2 is possible.
      - moderate
-     - The two ripple terms are held together to 0.9 mV, one clock of ramp at ss_cold.
+     - The two ripple terms are to be held together to 0.9 mV, one clock of ramp at ss_cold. The split between INN capacitance and comparator is not measured separately yet, so the fix is judged on the whole converter with the crossing moved off the midpoint between strobes.
      - ``supply_ripple_offset``, the ripple bench with VIN 0.4 LSB below mid-scale.
    * - S3
      - ngspice drops the tc1 of res_xhigh_po, so no simulated conversion takes OUT below 0.65 V, while silicon at full scale and 125 C reaches 0.38 V. One DC gain at an unstated output level would hide an output stage that leaves saturation at 0.5 V.

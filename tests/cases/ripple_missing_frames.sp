@@ -1,6 +1,6 @@
-ripple measures when the run ends after two frames
+ripple measures when the run ends after the clean frame
 * expect code_clean 128 0.001
-* expect-fail code_ripple2
+* expect-fail code_ripple
 * expect-fail code_shift_lsb
 .param vdd=1.8 vin_fs=0.5 ripple_delay_ns=0
 .param tclk=250n frame=10u frame_end=10u
@@ -18,6 +18,6 @@ Vout out 0 1.0
 Vinn inn 0 1.0
 .ends adc_nodes
 Xadc adc_nodes
-.tran 10n 25u
+.tran 10n 15u
 .include ../../benches/ripple.inc
 .end
