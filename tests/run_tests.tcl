@@ -34,7 +34,7 @@ proc figures {deck log} {
     }
     set found [dict create]
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s+(at|from|with)\b.*)?\s*$} $line -> name value]} {
+        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s+(at|from|with)\y.*)?\s*$} $line -> name value]} {
             dict lappend found [string tolower $name] $value
         } elseif {[regexp -nocase {^\s*(\w+)\s*=?\s*failed} $line -> name]
                   || [regexp -nocase {meas\w*\s+\w+\s+(\w+).*failed} $line -> name]} {
