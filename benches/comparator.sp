@@ -2,138 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/oleslope_comparator.spice
 
-.param vdd=1.8
-.param od_main=0.5m
-.param main=1
-.param od=0
-.param supply_step=0
-.param step_ns=0
-.param tstep={123n + step_ns*1n}
-.param ac_inp=0
-.param ac_vdd=0
-
-* supply and bias
-Vsup VDD 0 PWL(0 {vdd} {tstep} {vdd} {tstep+5n} {vdd+supply_step}) AC {ac_vdd}
-Ibias VDD IBIAS 4u
-
-* clock falls at 125 ns, then every 250 ns
-Vclk CK 0 PULSE({vdd} 0 125n 1n 1n 124n 250n)
-Rclk CK CLK 50
-
-* INN from 1.0 V through an ammeter, INP on top of it
-Vinn INNS 0 PWL(0 1.0 {tstep} 1.0 {tstep+5n} {1.0+supply_step}) AC 1
-Vkick INNS INN 0
-Vdiff INP INNS PWL(0 {od-0.65*main} 250n {od-0.65*main} 251n {od+od_main*main}
-+ 500n {od+od_main*main} 501n {od-od_main*main} 750n {od-od_main*main} 751n {od}) AC {ac_inp-1}
-
-Xdut VDD 0 INP INN CLK IBIAS OUT oleslope_comparator
-Cgate OUT 0 5f
-
-.control
-set num_threads=1
-save v(out) v(clk) v(vdd) i(vsup) i(vkick)
-
-* The latch settles in under a nanosecond, so the step is capped at 50 ps; with the
-* default step, integration error alone flips decisions at 2 mV.
-echo "running decisions, kickback, hold and supply current"
-tran 0.05n 1375n 0 0.05n
-meas tran vdd_now find v(vdd) at=1n
-let vmid = vdd_now/2
-meas tran t_rise trig v(clk) val=$&vmid fall=1 td=350n targ v(out) val=$&vmid rise=1 td=350n
-meas tran t_fall trig v(clk) val=$&vmid fall=1 td=600n targ v(out) val=$&vmid fall=1 td=600n
-let delay_rise_ns = t_rise*1e9
-let delay_fall_ns = t_fall*1e9
-echo "delay_ns = $&delay_rise_ns"
-echo "delay_ns = $&delay_fall_ns"
-
-* charge into INN from just before a strobe to just before the next reset
-meas tran q_high integ i(vkick) from=373n to=498n
-meas tran q_low integ i(vkick) from=623n to=748n
-let kick_high_fc = q_high*1e15
-let kick_low_fc = q_low*1e15
-let kickback_fc = max(abs(kick_high_fc), abs(kick_low_fc))
-echo "kick_high_fc = $&kick_high_fc"
-echo "kick_low_fc = $&kick_low_fc"
-echo "kickback_fc = $&kickback_fc"
-
-* OUT against its rail from 60 ns after each strobe to the next
-meas tran high_min min v(out) from=435n to=625n
-meas tran low_max max v(out) from=685n to=875n
-meas tran tie1_min min v(out) from=935n to=1125n
-meas tran tie1_max max v(out) from=935n to=1125n
-meas tran tie2_min min v(out) from=1185n to=1375n
-meas tran tie2_max max v(out) from=1185n to=1375n
-let tie1_rail = min(tie1_min, vdd_now - tie1_max)
-let tie2_rail = min(tie2_min, vdd_now - tie2_max)
-let worst_rail = max(max(vdd_now - high_min, low_max), max(tie1_rail, tie2_rail))
-let rail_error_mv = 1e3*worst_rail
-echo "rail_error_mv = $&rail_error_mv"
-
-meas tran i_avg avg i(vsup) from=125n to=1125n
-let idd_ua = -i_avg*1e6
-echo "idd_ua = $&idd_ua"
-
-* Bisect the threshold with one strobe a run, without the step and with a rising and a
-* falling step. Loop vectors live in the const plot because every tran opens a new one.
-set vmid = $&vmid
-setplot const
-alterparam main=0
-
-* capacitance on INN at balance, alone and moving with INP and VDD
-echo "running input capacitance"
-reset
-ac lin 1 1meg 1meg
-let cin_ff = imag(i(vkick))/(2*pi*1meg)*1e15
-echo "cin_ff = $&cin_ff"
-setplot const
-alterparam ac_inp=1
-alterparam ac_vdd=1
-reset
-ac lin 1 1meg 1meg
-let cin_common_ff = imag(i(vkick))/(2*pi*1meg)*1e15
-echo "cin_common_ff = $&cin_common_ff"
-setplot const
-alterparam ac_inp=0
-alterparam ac_vdd=0
-
-echo "running threshold searches"
-let steps = vector(3)
-let steps[1] = 0.05
-let steps[2] = -0.05
-let thresholds = vector(3)
-let k = 0
-while k < 3
-  let step_now = steps[k]
-  alterparam supply_step = $&step_now
-  let lo = -8m
-  let hi = 8m
-  let n = 0
-  while n < 9
-    let mid = (lo + hi)/2
-    alterparam od = $&mid
-    reset
-    tran 0.05n 190n 0 0.05n
-    meas tran vdecide find v(out) at=185n
-    set vdecide = $&vdecide
-    set tranplot = $curplot
-    setplot const
-    destroy $tranplot
-    if $vdecide > $vmid
-      let hi = mid
-    else
-      let lo = mid
-    end
-    let n = n + 1
-  end
-  let thresholds[k] = (lo + hi)/2
-  let threshold_mv = 1e3*thresholds[k]
-  echo "search $&k of 3 done, threshold $&threshold_mv mV"
-  let k = k + 1
-end
-let offset_mv = 1e3*thresholds[0]
-let step_error_mv = 1e3*max(abs(thresholds[1] - thresholds[0]), abs(thresholds[2] - thresholds[0]))
-echo "offset_mv = $&offset_mv"
-echo "step_error_mv = $&step_error_mv"
-.endc
+.include comparator_fixture.inc
+.include comparator.inc
 
 .end

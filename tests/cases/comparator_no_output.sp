@@ -1,0 +1,30 @@
+comparator measures on a stand-in that never drives OUT
+
+* expect-fail delay_ns
+
+* stand-in with a 0.3 mV offset that moves 10 mV/V as VDD rises and 4 mV/V as it falls
+.subckt oleslope_comparator VDD VSS INP INN CLK IBIAS OUT
+Rbias IBIAS VSS 250k
+Rload VDD VSS 90k
+Cground INN VSS 50f
+Cinp INN INP 20f
+Cclk CLK INN 1f
+Cout OUT INN 0.5f
+Bdecide decide 0 V = v(INP) - v(INN) - 0.3m - 0.01*max(v(VDD) - 1.8, 0) - 0.004*min(v(VDD) - 1.8, 0)
+Aclock [CLK] [clock] clock_in
+.model clock_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12
+Asign [decide] [sign] sign_in
+.model sign_in adc_bridge in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12
+Ainvert clock strobe inverter
+.model inverter d_inverter rise_delay=1e-12 fall_delay=1e-12
+Aflop sign strobe null null held null flop
+.model flop d_dff clk_delay=3n set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12
+Adrive [held] [unused] drive
+Rout OUT VSS 1meg
+* The high rail sits 10 mV below VDD, so the rail measure has a known answer.
+.model drive dac_bridge out_low=0 out_high=1.79 t_rise=0.2n t_fall=0.2n
+.ends oleslope_comparator
+
+.include ../../benches/comparator_fixture.inc
+.include ../../benches/comparator.inc
+.end
