@@ -21,72 +21,76 @@ module oleslope_seq (
     localparam logic [9:0] INTEG_LAST  = 10'd275;
     localparam logic [9:0] DEINT_LAST  = 10'd531;
 
-    logic [9:0] tick;
-    logic [8:0] count;
-    logic       under;
+    typedef struct packed {
+        logic [9:0] tick;
+        logic [8:0] count;
+        logic       under;
+        logic       phi_rst;
+        logic       phi_mid;
+        logic       phi_in;
+        logic       phi_ref;
+    } frame_t;
+
+    // tick, count, under, then phi_rst, phi_mid, phi_in, phi_ref
+    localparam frame_t FRAME_START = {10'd0, 9'd0, 1'b0, 4'b1000};
+
+    frame_t frame;
+
+    assign phi_rst = frame.phi_rst;
+    assign phi_mid = frame.phi_mid;
+    assign phi_in  = frame.phi_in;
+    assign phi_ref = frame.phi_ref;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            tick    <= '0;
-            count   <= '0;
-            under   <= 1'b0;
-            phi_rst <= 1'b1;
-            phi_mid <= 1'b0;
-            phi_in  <= 1'b0;
-            phi_ref <= 1'b0;
-            code    <= '0;
-            valid   <= 1'b0;
-            ovf     <= 1'b0;
-            udf     <= 1'b0;
-        end else if (!en) begin
-            tick    <= '0;
-            count   <= '0;
-            under   <= 1'b0;
-            phi_rst <= 1'b1;
-            phi_mid <= 1'b0;
-            phi_in  <= 1'b0;
-            phi_ref <= 1'b0;
-            valid   <= 1'b0;
-        end else begin
-            tick  <= (tick == LAST_TICK) ? '0 : tick + 10'd1;
+            frame <= FRAME_START;
+            code  <= '0;
             valid <= 1'b0;
+            ovf   <= 1'b0;
+            udf   <= 1'b0;
+        end else if (!en) begin
+            frame <= FRAME_START;
+            valid <= 1'b0;
+        end else begin
+            frame.tick <= (frame.tick == LAST_TICK) ? '0 : frame.tick + 10'd1;
+            valid      <= 1'b0;
 
             // end RESET
-            if (tick == RESET_LAST) begin
-                phi_rst <= 1'b0;
-                phi_mid <= 1'b1;
-                phi_in  <= 1'b1;
+            if (frame.tick == RESET_LAST) begin
+                frame.phi_rst <= 1'b0;
+                frame.phi_mid <= 1'b1;
+                frame.phi_in  <= 1'b1;
             end
 
             // end INTEGRATE on the last strobe of INTEGRATE
             // A trip already there means VIN lies below VCM, so DEINTEGRATE is skipped.
-            if (tick == INTEG_LAST) begin
-                phi_in  <= 1'b0;
-                phi_ref <= !cmp;
-                under   <= cmp;
+            if (frame.tick == INTEG_LAST) begin
+                frame.phi_in  <= 1'b0;
+                frame.phi_ref <= !cmp;
+                frame.under   <= cmp;
             end
 
             // count strobes that still find OUT below INN
-            if (phi_ref) begin
+            if (frame.phi_ref) begin
                 if (cmp) begin
-                    phi_ref <= 1'b0;
+                    frame.phi_ref <= 1'b0;
                 end else begin
-                    count <= count + 9'd1;
-                    if (tick == DEINT_LAST) phi_ref <= 1'b0;
+                    frame.count <= frame.count + 9'd1;
+                    if (frame.tick == DEINT_LAST) frame.phi_ref <= 1'b0;
                 end
             end
 
             // write the result and start the next frame
-            if (tick == LAST_TICK) begin
-                code    <= count[8] ? 8'hff : count[7:0];
-                ovf     <= count[8];
-                udf     <= under;
-                valid   <= 1'b1;
-                count   <= '0;
-                under   <= 1'b0;
-                phi_rst <= 1'b1;
-                phi_mid <= 1'b0;
-                phi_ref <= 1'b0;
+            if (frame.tick == LAST_TICK) begin
+                code          <= frame.count[8] ? 8'hff : frame.count[7:0];
+                ovf           <= frame.count[8];
+                udf           <= frame.under;
+                valid         <= 1'b1;
+                frame.count   <= '0;
+                frame.under   <= 1'b0;
+                frame.phi_rst <= 1'b1;
+                frame.phi_mid <= 1'b0;
+                frame.phi_ref <= 1'b0;
             end
         end
     end
