@@ -1,3 +1,12 @@
-# Conversion time step
+# Conversion time step and tolerance
 
-The comparator block's testbench showed latch decisions flipping at about 2 mV when ngspice ran with its default step, and a 50 ps maximum step cured it there. A whole frame at that step would cost far more than its CPU budget, so the whole-converter benches were checked instead. A mid-scale conversion at tt was run with VIN from 0.05 to 0.7 LSB above mid-scale, once with a 1 ns and once with a 10 ns maximum step. Both steps gave code 128 up to 0.2 LSB and 129 from 0.3 LSB on, so the threshold did not move at 0.1 LSB resolution. The preamplifier's gain of about 18 ahead of the latch keeps the latch's numerical error far below an LSB at the input. The conversion, ripple and range benches therefore run with a 10 ns maximum step, which cut the ngspice analysis time of one mid-scale frame at tt from 190 s to 142 s.
+The comparator testbench showed latch decisions flipping at about 2 mV when ngspice ran with its default step, and a 50 ps maximum step cured it there. A whole frame at that step would cost far more than its CPU budget, so the whole-converter benches were checked instead, at tt with VIN set a fraction of an LSB above a code boundary:
+
+| Maximum step | reltol | VIN above 128 (LSB) | Codes |
+|---|---|---|---|
+| 1 ns | 1e-4 | 0.05, 0.1, 0.15, 0.2 / 0.3 to 0.7 | 128 / 129 |
+| 10 ns | 1e-4 | 0.05, 0.1, 0.15, 0.2 / 0.3 to 0.7 | 128 / 129 |
+| 10 ns | 1e-4 | 0.25 (and 192 + 0.25) | 129 (193) |
+| 10 ns | 1e-3 | 0.2 / 0.25, 0.3 (and 192 + 0.25) | 128 / 129 (193) |
+
+Every setting puts the code boundary between 0.2 and 0.25 LSB above the ideal one, so neither the step nor the tolerance moved a decision at 0.05 LSB resolution. The preamplifier's gain of about 18 ahead of the latch keeps the latch's numerical error far below an LSB at the input. The conversion, ripple and range benches therefore run with a 10 ns maximum step and ngspice's default tolerances. One mid-scale frame at tt then costs about 69 s of CPU, against 190 s at a 1 ns step and reltol of 1e-4. Each run above was `signoff sim signoff/oleslope.toml conversion --corner tt --samples 0 --at vin_fs=...` with the step or tolerance changed in a copy of the deck or configuration.
