@@ -48,6 +48,10 @@ The count is the number of DEINTEGRATE strobes that still find OUT below INN. Th
 
 RESULTS_TABLE
 
+## Simulation cost
+
+One conversion frame at tt costs about FRAME_CPU s of one core (FRAME_RUN). Of that, about three quarters goes to evaluating the transistor models: a frame takes about 90,000 accepted time points, 170 a clock, with 30% more rejected, and about four Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step). CI's whole run took CI_WALL on 8 cores.
+
 ## Tools
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, GNU make and Tcl. `signoff` judges every row of the specification, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints.
