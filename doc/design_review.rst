@@ -28,13 +28,13 @@ First review
    * - R3
      - S_in conducts near 1.1 to 1.4 V and S_ref at 0.5 V, so their Ron differ and add unequally to R_int, up to 0.84 LSB at code 192 with 20 kOhm switches.
      - moderate
-     - Separate sizes for S_in and S_ref, with the two Ron values within 2 kOhm of each other at every corner.
+     - Separate sizes for S_in and S_ref, with the two Ron values within 2 kOhm of each other at every corner. S_in is two switch units and S_ref one. The switch bench gives a largest difference of 0.88 kOhm at ss_cold, and 1.29 kOhm at ss and 125 C.
      - ``conversion_typical`` and ``conversion_corners`` at 0.75 of full scale, and the Ron figures of the switch bench over the input range.
    * - R4
      - After an under-range frame C_int holds about -0.55 V, and two 20 kOhm reset switches leave 2 mV after 20 clocks, so the next frame trips 1.9 clocks early at ss_cold.
      - moderate
-     - S_rst1 and S_rst2 at most 10 kOhm each at ss_cold, so the residue is below 10 uV.
-     - The range bench, run outside CI: an under-range frame (VIN = 0 V) followed by a mid-scale frame at ss_cold.
+     - S_rst1 and S_rst2 at most 10 kOhm each at ss_cold, so the residue is below 10 uV. S_rst2 takes two switch units, because one unit peaks at 12.6 kOhm near 0.8 V. The switch bench gives 5.1 kOhm for S_rst1 and at most 6.35 kOhm for S_rst2 at ss_cold.
+     - ``make range``, outside CI: an under-range frame (VIN = 0 V) reads 0 with ``udf`` and the next mid-scale frame reads 128 at ss_cold.
    * - R5
      - The code register is written at clock 0 of the next frame, so a bench that stops after exactly one frame reads the reset value.
      - moderate

@@ -19,6 +19,62 @@ with VCM = 1.0 V and VREFN = 0.5 V, so 1 LSB is 1.953 mV at the input. One resis
 
 The comparator's reference input is the summing node INN, not VCM. A supply edge that the Miller OTA passes to OUT also reaches INN through C_int, so it stays common mode at the comparator, and the OTA offset drops out of the threshold. S_rst1 and S_rst2 with S_mid form a T-switch, so the open reset switch facing INN has almost no voltage across it.
 
+## Results
+
+Every figure below comes from the transistor-level schematic, with junction areas and estimated wire loads, simulated by `make test` (`signoff run signoff/oleslope.toml`, which CI runs on every landing). No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not built. The last run ended `SIGNOFF OPEN`: every binding row on transistors is met, and the model, logic and flow rows stand open in `signoff/pending`.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| conversion_typical | within 1 LSB | 0 LSB at 0.25, 0.5 and 0.75 of full scale | tt |
+| conversion_corners | within 2 LSB | 0 LSB at all nine points | tt, ss_cold, ff_hot |
+| conversion_mismatch | within 5 LSB | -3 to +4 LSB over 30 fixed-seed samples | tt, 0.25 of full scale |
+| supply_ripple | within 1 LSB | 0 LSB at 0, 62.5, 125 and 187.5 ns | tt, ss_cold, ff_hot |
+| reference_line | at most 3% | 0.94% to 1.34% (worst at ss_cold, -40 C) | each corner at -40, 27 and 125 C |
+| startup | at least 1 uA | 2.86 to 5.66 uA | ramps of 1 us, 100 us and 10 ms, each corner |
+| startup_release | at most 1% | below 2e-9 % | same |
+| ota_gain | at least 60 dB | 70.1 to 77.1 dB over OUT of 0.35 to 1.1 V (worst at ff_hot, 0.35 V) | each corner |
+| ota_phase_margin | at least 55 deg | 60.1 to 77.1 deg, integrate and reset loops (worst at ff_hot) | each corner |
+| supply_current | at most 200 uA | 68.8 uA (54.2 uA at ss_cold, 98.1 uA at ff_hot, not judged) | tt, mid-scale |
+| inl, inl_stretch, model_agreement | 1 LSB, 0.5 LSB, 1 LSB | not measured, the model is not built | |
+| logic_bench, logic_reset | 0 | not measured, the logic testbench is not built | |
+| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | not measured, the flow script is not built | |
+
+The project adds rows of its own from its design review:
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| supply_ripple_alignment | within 1 LSB | 0 LSB with the ripple at 375, 625 and 875 ns | each corner |
+| supply_ripple_offset | within 1 LSB | 0 LSB with VIN 0.4 LSB below mid-scale | ss_cold |
+| supply_ripple_edge_before_strobe | within 1 LSB | 0 LSB with each ripple edge ending 5 ns before a strobe | tt, ss_cold |
+| ota_zero_left_half_plane | Rz gm2 at least 1 | 1.49 to 2.42 | each corner |
+| ota_zero_beyond_gbw | 2.2 Rz gm1 at most 1 | 0.67 to 0.87 | each corner |
+
+The ripple bench also prints the ripple's own share of OUT less INN at the first strobe after a ripple edge next to the crossing: at most 0.04 mV, and 0.32 mV where the edge ends 5 ns before the strobe, against 0.75 mV in the plan's budget.
+
+Runs outside CI are recorded here with the command that made them:
+
+`make range` converts one frame out of range, then one at mid-scale:
+
+| First frame | Corner | First code | Next code |
+|---|---|---|---|
+| VIN 0.1 V below VCM | tt | 0 with `udf` | 128 |
+| VIN 0.6 V above VCM | tt | 255 with `ovf` | 128 |
+| VIN = 0 V | ss_cold | 0 with `udf` | 128 |
+
+`make ripple-sweep` runs the ripple bench at every 62.5 ns of the 1 us ripple period, at tt, ss_cold and ff_hot, at mid-scale and with VIN 0.4 LSB below it. All 96 runs read a code shift of 0 LSB, and the ripple's own share of OUT less INN at the strobe lay between -0.14 and +0.10 mV.
+
+### Plan budgets not met yet
+
+These are the plan's budgets for the blocks, tighter than the specification, and none of them fails a row today.
+
+| Budget | Plan | Now | Source |
+|---|---|---|---|
+| OTA sigma(Vos) | 0.8 mV | about 1.5 mV | hand estimate from the kit's matching constants, 40 um2 input pair |
+| OTA gm2 / gm1 | at least 5 | 4.92 at ff_hot | rz bench |
+| Reference line change | 1% | 1.34% at ss_cold, -40 C | reference bench |
+| Comparator gate capacitance on INN | about 50 fF | 73 fF | comparator bench, cin_ff |
+| Comparator sigma(Vos) | 1.5 mV | 1.27 mV from 16 samples, not yet confirmed | comparator bench under mismatch |
+
 ## Conversion frame
 
 Every frame lasts 533 clocks (133.25 us). All logic changes on the rising clock edge and the comparator decides on the falling edge, holding its decision in an SR latch until the next falling edge.
@@ -44,13 +100,9 @@ The count is the number of DEINTEGRATE strobes that still find OUT below INN. Th
 | rst_n, en | in | asynchronous reset (active low), convert continuously |
 | code[7:0], valid, ovf, udf | out | result, one-clock strobe per frame, out-of-range flags |
 
-## Results
-
-RESULTS_TABLE
-
 ## Simulation cost
 
-One conversion frame at tt costs about FRAME_CPU s of one core (FRAME_RUN). Of that, about three quarters goes to evaluating the transistor models: a frame takes about 90,000 accepted time points, 170 a clock, with 30% more rejected, and about four Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step). CI's whole run took CI_WALL on 8 cores.
+One mid-scale conversion frame at tt costs 63 s of one core, within the plan's 90 s (the conversion bench's deck from `make test`, rerun alone with `.option acct` under `/usr/bin/time`). Three quarters of it (48 s of 64 s of analysis) goes to evaluating the transistor models. The frame takes 48,500 accepted time points, 91 a clock, with 11,200 more rejected and 3.6 Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step). The whole `signoff run` took 12 min 26 s of wall time and 92 min of CPU on 8 cores, against the plan's 30 minutes for CI, with the rows' 87 simulations (39 conversions, 24 two-frame ripple runs and 24 short block runs) taking 743 s of it.
 
 ## Tools
 
