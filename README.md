@@ -102,7 +102,7 @@ The count is the number of DEINTEGRATE strobes that still find OUT below INN. Th
 
 ## Simulation cost
 
-One mid-scale conversion frame at tt costs 63 s of one core, within the plan's 90 s (the conversion bench's deck from `make test`, rerun alone with `.option acct` under `/usr/bin/time`). Three quarters of it (48 s of 64 s of analysis) goes to evaluating the transistor models. The frame takes 48,500 accepted time points, 91 a clock, with 11,200 more rejected and 3.6 Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step). The whole `signoff run` took 12 min 26 s of wall time and 92 min of CPU on 8 cores, against the plan's 30 minutes for CI, with the rows' 87 simulations (39 conversions, 24 two-frame ripple runs and 24 short block runs) taking 743 s of it.
+One mid-scale conversion frame at tt costs 63 s of one core, within the plan's 90 s (the conversion bench's deck from `make test`, rerun alone with `.option acct` under `/usr/bin/time`). Three quarters of it (48 s of 64 s of analysis) goes to evaluating the transistor models. The frame takes 48,500 accepted time points, 91 a clock, with 11,200 more rejected and 3.6 Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step). On a clean clone with an empty HOME, `.ci/run` took 813 s of wall time on 8 cores, against the plan's 30 minutes. Its spec check ran the rows' 87 simulations (39 conversions, 24 two-frame ripple runs and 24 short block runs) in 805 s.
 
 ## Tools
 
