@@ -73,7 +73,7 @@ These are the plan's budgets for the blocks, tighter than the specification, and
 | OTA gm2 / gm1 | at least 5 | 4.92 at ff_hot | rz bench |
 | Reference line change | 1% | 1.34% at ss_cold, -40 C | reference bench |
 | Comparator gate capacitance on INN | about 50 fF | 73 fF | comparator bench, cin_ff |
-| Comparator sigma(Vos) | 1.5 mV | 1.27 mV from 16 samples, not yet confirmed | comparator bench under mismatch |
+| Comparator sigma(Vos) | 1.5 mV | 1.27 mV from 16 samples, not yet confirmed | comparator bench at tt under a temporary 16-sample mismatch row that the configuration does not keep |
 
 ## Conversion frame
 
