@@ -1,8 +1,8 @@
 * conversion measures
+.include code.inc
 
 * read the code at the end of the valid pulse, when every bit has settled
-.meas tran code find par('v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
-+ + 32*v(code5) + 64*v(code6) + 128*v(code7)') when v(valid)=0.5 fall=1
+.meas tran code find v(code_value) when v(valid)=0.5 fall=1
 .meas tran code_error_lsb param='code - 256*vin_fs'
 .meas tran over find v(ovf) when v(valid)=0.5 fall=1
 .meas tran under find v(udf) when v(valid)=0.5 fall=1

@@ -1,10 +1,9 @@
 * ripple measures
+.include code.inc
 
 * read the clean frame's code and the rippled frame's code at the end of each valid pulse
-.meas tran code_clean find par('v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
-+ + 32*v(code5) + 64*v(code6) + 128*v(code7)') when v(valid)=0.5 fall=1
-.meas tran code_ripple find par('v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
-+ + 32*v(code5) + 64*v(code6) + 128*v(code7)') when v(valid)=0.5 fall=2
+.meas tran code_clean find v(code_value) when v(valid)=0.5 fall=1
+.meas tran code_ripple find v(code_value) when v(valid)=0.5 fall=2
 .meas tran code_shift_lsb param='code_ripple - code_clean'
 
 * OUT less INN at the first strobe at or after the ripple edge next to the mid-scale crossing

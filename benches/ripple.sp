@@ -27,7 +27,7 @@ Rvrefn vrefn_source vrefn 1k
 Xadc vdd 0 vin vcm vrefn clk phi_rst phi_mid phi_in phi_ref cmp oleslope_analog
 
 .tran 10n {frame_end + frame + 0.3u}
-.save v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(valid) v(code_value) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(vdd) v(xadc.out) v(xadc.inn) v(cmp) v(clk)
 
 .include ripple.inc

@@ -1,0 +1,3 @@
+* result code as one node, read by the measures
+Bcode code_value 0 V = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4)
++ + 32*v(code5) + 64*v(code6) + 128*v(code7)
