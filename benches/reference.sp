@@ -1,5 +1,4 @@
 * oleslope reference line regulation
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/oleslope_core.spice
 .include ../analog/oleslope_bias.spice
 .include ../analog/oleslope_ota.spice
