@@ -17,28 +17,12 @@ switch measures on stand-ins whose S_in resistance rises with VIN
 Bswitch A B I = v(A,B) * (v(ON) > 0.9 ? 1/(1k + 2k*(v(A) - 1.0)) : 1/10g)
 .ends s_in
 
-* S_ref: 1.2 kOhm, 20 GOhm open
-.subckt s_ref VDD VSS A B ON
-Bswitch A B I = v(A,B) * (v(ON) > 0.9 ? 1/1.2k : 1/20g)
-.ends s_ref
-
-* S_rst1: 3 kOhm, 2 fF on A, and 1 fF from ON to A that injects 1.8 fC out of A
-.subckt s_rst1 VDD VSS A B ON
-Bswitch A B I = v(A,B) * (v(ON) > 0.9 ? 1/3k : 1/10g)
-Cjunction A VSS 2f
-Cgate ON A 1f
-.ends s_rst1
-
 * S_rst2: 1 kOhm at 0.35 V with a 6 kOhm peak at 0.8 V
 .subckt s_rst2 VDD VSS A B ON
 Bswitch A B I = v(A,B) * (v(ON) > 0.9 ? 1/(1k + 5k*(1 - ((v(A) - 0.8)/0.45)^2)) : 1/10g)
 .ends s_rst2
 
-* S_mid: 2.5 kOhm
-.subckt s_mid VDD VSS A B ON
-Bswitch A B I = v(A,B) * (v(ON) > 0.9 ? 1/2.5k : 1/10g)
-.ends s_mid
-
+.include switch_standins.inc
 .include ../../benches/switch_fixture.inc
 .include ../../benches/switch.inc
 .end
