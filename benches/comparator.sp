@@ -1,5 +1,8 @@
 * oleslope comparator testbench
 .include ../analog/oleslope_comparator.spice
+.include ../analog/oleslope_core.spice
+.include ../analog/oleslope_bias.spice
+.include ../analog/oleslope_ota.spice
 
 .include comparator_fixture.inc
 .include comparator.inc

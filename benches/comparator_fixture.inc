@@ -9,9 +9,14 @@
 .param ac_inp=0
 .param ac_vdd=0
 
-* supply and bias
-Vsup VDD 0 PWL(0 {vdd} {tstep} {vdd} {tstep+5n} {vdd+supply_step}) AC {ac_vdd}
-Ibias VDD IBIAS 4u
+* supply, with the comparator's own current through Vsup
+Vsupply VDDS 0 PWL(0 {vdd} {tstep} {vdd} {tstep+5n} {vdd+supply_step}) AC {ac_vdd}
+Vsup VDD VDDS 0
+
+* bias from the core's IBCMP, the core following VCM as in the converter
+Vcore_cm CORE_CM 0 1.0
+Rcore_cm CORE_CM CORE_INP 1k
+Xcore VDDS 0 CORE_INP CORE_OUT CORE_OUT IBIAS oleslope_core
 
 * clock falls at 125 ns, then every 250 ns
 Vclk CK 0 PULSE({vdd} 0 125n 1n 1n 124n 250n)

@@ -4,18 +4,19 @@
 .include ../analog/oleslope_ota.spice
 .include ../analog/oleslope_rc.spice
 .include ../analog/oleslope_switch.spice
+.include ../analog/oleslope_comparator.spice
 
 VDD VDD 0 {vdd}
 
 * open-loop gain at four output levels
 * Each core sits in a DC-only loop (1 GH) whose level shift holds OUT at
-* the level. The AC drive reaches INN through 1 F.
+* the level. The AC drive reaches INN through 1 F. Every core drives its
+* comparator, biased from its own IBCMP, with the clock held high.
 .subckt gaincell VDD OUT level=0.6
 VCM CM 0 1.0
 RCM CM INP 1k
 XCORE VDD 0 INP INN OUT IB oleslope_core
-XIB IB IB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCMP 0 OUT 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XCMP VDD 0 OUT INN VDD IB CMP oleslope_comparator
 VSHIFT FB OUT {1.0-level}
 LFB FB INN 1e9
 CAC INN DRIVE 1
@@ -35,8 +36,7 @@ RINI VINI VINI_N 1k
 VREFI VREFI 0 0.5
 RREFI VREFI VREFI_N 1k
 XCI VDD 0 VCMI_N INNI OUTI IBI oleslope_core
-XIBI IBI IBI 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCMPI 0 OUTI 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XCMPI VDD 0 OUTI SUMI VDD IBI CMPI oleslope_comparator
 XRCI 0 XI SUMI OUTI oleslope_rc
 XSINI VDD 0 VINI_N XI VDD oleslope_switch
 XSREFI VDD 0 VREFI_N XI 0 oleslope_switch
@@ -55,8 +55,7 @@ RINR VINR VINR_N 1k
 VREFR VREFR 0 0.5
 RREFR VREFR VREFR_N 1k
 XCR VDD 0 VCMR_N INNR OUTR IBR oleslope_core
-XIBR IBR IBR 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCMPR 0 OUTR 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XCMPR VDD 0 OUTR SUMR VDD IBR CMPR oleslope_comparator
 XRCR 0 XR SUMR OUTR oleslope_rc
 XSINR VDD 0 VINR_N XR 0 oleslope_switch
 XSREFR VDD 0 VREFR_N XR 0 oleslope_switch

@@ -5,7 +5,7 @@ comparator measures on a stand-in that never drives OUT
 * stand-in with a 0.3 mV offset that moves 10 mV/V as VDD rises and 4 mV/V as it falls
 .subckt oleslope_comparator VDD VSS INP INN CLK IBIAS OUT
 Rbias IBIAS VSS 250k
-Rload VDD VSS 90k
+Rload VDD VSS 75k
 Cground INN VSS 50f
 Cinp INN INP 20f
 Cclk CLK INN 1f
@@ -25,6 +25,7 @@ Rout OUT VSS 1meg
 .model drive dac_bridge out_low=0 out_high=1.79 t_rise=0.2n t_fall=0.2n
 .ends oleslope_comparator
 
+.include core_standin.inc
 .include ../../benches/comparator_fixture.inc
 .include ../../benches/comparator.inc
 .end

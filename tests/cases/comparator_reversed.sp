@@ -14,7 +14,7 @@ comparator measures on a stand-in whose larger kick and step error come first
 * and couples the inverse of OUT into INN
 .subckt oleslope_comparator VDD VSS INP INN CLK IBIAS OUT
 Rbias IBIAS VSS 250k
-Rload VDD VSS 90k
+Rload VDD VSS 75k
 Cground INN VSS 50f
 Cinp INN INP 20f
 Cclk CLK INN 1f
@@ -34,6 +34,7 @@ Adrive [held] [OUT] drive
 .model drive dac_bridge out_low=0 out_high=1.79 t_rise=0.2n t_fall=0.2n
 .ends oleslope_comparator
 
+.include core_standin.inc
 .include ../../benches/comparator_fixture.inc
 .include ../../benches/comparator.inc
 .end
