@@ -7,14 +7,15 @@ VDD VDD 0 pwl(0 0 {ramp_s} {vdd})
 VIB IB 0 0
 Rbias VDD 0 450k
 
-* the start-up device of the probe, as a level-1 part drawing 12.5 uA
+* the start-up device's nets, so that a level-1 copy draws 12.5 uA
 .model level1 nmos level=1 kp=100u vto=0.5 lambda=0
-.subckt sky130_fd_pr__nfet_01v8_lvt d g s b
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b w=1 l=1 as=0 ad=0 ps=0 pd=0
 msky130_fd_pr__nfet_01v8_lvt d g s b level1 w=1u l=1u
 .ends
 .subckt bias vdd
-Vgate g 0 1.0
-xms3 vdd g 0 0 sky130_fd_pr__nfet_01v8_lvt
+Vdrain vp 0 1.8
+Vgate st 0 1.0
+Vsource vn 0 0
 .ends
 .subckt core vdd
 xbias vdd bias

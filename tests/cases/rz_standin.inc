@@ -1,0 +1,19 @@
+* linear OTA stand-in under the probed names
+* gm1 of 50 uS and gm2 of 500 uS, with the Miller branch defined by each case
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 as=0 ad=0 ps=0 pd=0
+Rdiode d s 100k
+.ends
+.subckt oleslope_ota INP INN OUT
+Vmid mid 0 1.0
+Gfirst 0 d2 INN INP 50u
+Rfirst d2 mid 10meg
+Cfirst d2 0 0.5p
+Gsecond OUT mid d2 mid 500u
+Rsecond OUT mid 10meg
+Cload OUT 0 1p
+Xbranch d2 cz OUT miller_branch
+.ends
+.subckt oleslope_core VDD VSS INP INN OUT IBCMP
+xota INP INN OUT oleslope_ota
+Rbias VDD IBCMP 100k
+.ends
