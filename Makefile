@@ -3,17 +3,28 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/oleslope.toml
 CORNER  ?= tt
+export PDK_ROOT ?= /opt/pdk
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build sim tests test range ripple-sweep clean
+.PHONY: all build layout layout-plot sim tests test range ripple-sweep clean
 
 all: build
 
-# Build the sequencer for d_cosim
-build: build/seq.vvp
+# Build the sequencer for d_cosim and the core's layout
+build: build/seq.vvp layout
 
 build/seq.vvp: rtl/oleslope_seq.sv sim/oleslope_seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ -s oleslope_seq_cosim $^
+
+# Draw the core in Magic, every time, because a fault patches the script
+layout:
+	mkdir -p build/gds
+	cd build/gds && $(MAGIC) ../../layout/oleslope_core.tcl
+
+# Plot the core's layout for the documentation
+layout-plot: layout
+	klayout -zz -r layout/plot_core.py -rd gds=build/gds/oleslope_core.gds -rd png=doc/oleslope_core.png
 
 # Run one mid-scale conversion
 sim: build
@@ -37,9 +48,10 @@ ripple-sweep: build
 tests: build
 	tclsh tests/run_tests.tcl
 
-# Run everything that CI runs
+# Run everything that CI runs, on every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: build tests
-	$(SIGNOFF) run $(CONFIG)
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -4,8 +4,4 @@
 * reference and OTA
 XBIAS VDD VSS IBCMP NBIAS oleslope_bias
 XOTA VDD VSS INP INN OUT NBIAS oleslope_ota
-
-* wire loads
-Cw_ibcmp IBCMP VSS 20f
-Cw_inp INP VSS 20f
 .ends oleslope_core

@@ -3,26 +3,52 @@
 
 * input pair
 * 40 um2 a side, near weak inversion, keeps about 100 fF on INN at the
-* cost of a larger offset than a wider pair would give.
-XM1 D1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XM2 D2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* cost of a larger offset than a wider pair would give. Each finger of the
+* cross-quad is listed, because the PDK's models are binned by finger width.
+XM1A D1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM1B D1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM1C D1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM1D D1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2A D2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2B D2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2C D2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XM2D D2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * mirror load
-* W/L of 4 matches the second stage's current density, so D2 sits where
+* W/L of 4 comes close to the second stage's current density, so D2 sits where
 * the load stays saturated at ff_hot. L is held at 4 um to keep the mirror
-* pole above 2 GBW.
-XM3 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XM4 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* pole above 2 GBW. Two 8 um fingers a side, interdigitated.
+XM3A D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XM3B D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XM4A D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XM4B D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * tail sink, 4x NBIAS
-XM5 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XM5A TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM5B TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* second stage, about 25 uA
-XM6 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 as=23.2 ad=23.2 ps=160.58 pd=160.58
-XM7 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* second stage, about 30 uA
+* XM7's eight 3.3 um fingers set gm2 at five times gm1 at ff_hot, so the phase
+* margin there stays above 60 deg. Narrow fingers carry less current per um
+* than the 1 um XMN3 reference suggests, which 2.5 um fingers left too low.
+XM6A OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM6B OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM6C OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM6D OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM6E OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM7A OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XM7B OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XM7C OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XM7D OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XM7E OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XM7F OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XM7G OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.957 ad=0.957 ps=7.18 pd=7.18
+XM7H OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.957 ad=0.957 ps=7.18 pd=7.18
 
 * Miller compensation
 * Rz sits between 1/gm2 and 1/(2.2 gm1) at every corner.
-XRZ D2 CZ VSS sky130_fd_pr__res_high_po w=1 l=19
+* One straight 0.69 um strip of 12.8 um gives 6.55 kOhm at tt and fits
+* beside the Miller cap.
+XRZ D2 CZ VSS sky130_fd_pr__res_high_po_0p69 l=12.8
 XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends oleslope_ota
