@@ -6,7 +6,7 @@ CORNER  ?= tt
 export PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout layout-plot sim tests test range ripple-sweep clean
+.PHONY: all build layout layout-plot sim tests test range ripple-sweep crossings mismatch-split clean
 
 all: build
 
@@ -43,6 +43,22 @@ ripple-sweep: build
 	    $(SIGNOFF) sim $(CONFIG) ripple --corner $$corner --samples 0 --at ripple_delay_ns=$(RIPPLE_DELAYS) \
 	        --out build/ripple-sweep/$$corner || exit 1; \
 	done
+
+# Run each block's shortest bench at the crossing corners (outside CI)
+JOBS ?= 2
+CROSSINGS := ff_low_hot,ss_hot,ff_cold,tt_high,tt_low
+crossings: build
+	$(SIGNOFF) sim sweeps/crossings.toml reference ota comparator switch --corner $(CROSSINGS) -j $(JOBS) \
+	    --out build/crossings/blocks
+	$(SIGNOFF) sim sweeps/crossings.toml startup --corner $(CROSSINGS) -j $(JOBS) --at ramp_s=1e-6,1e-2 \
+	    --out build/crossings/startup
+	$(SIGNOFF) sim sweeps/crossings.toml conversion --corner $(CROSSINGS) -j $(JOBS) --samples 0 --at vin_fs=0.5 \
+	    --out build/crossings/conversion
+
+# Run the OTA and comparator offsets over the mismatch set (outside CI)
+mismatch-split: build
+	$(SIGNOFF) sim sweeps/mismatch.toml ota_offset comparator_offset --corner tt --samples 30 -j $(JOBS) \
+	    --out build/mismatch-split
 
 # Run the short tests of the benches' own measurements
 tests: build
