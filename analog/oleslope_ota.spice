@@ -15,7 +15,7 @@ XM2C D2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.5
 XM2D D2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * mirror load
-* W/L of 4 comes close to the second stage's current density, so D2 sits where
+* W/L of 4 matches the second stage's current density, so D2 sits at D1 and
 * the load stays saturated at ff_hot. L is held at 4 um to keep the mirror
 * pole above 2 GBW. Two 8 um fingers a side, interdigitated.
 XM3A D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -31,11 +31,15 @@ XM5B TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 
 * XM7's eight 3.3 um fingers set gm2 at five times gm1 at ff_hot, so the phase
 * margin there stays above 60 deg. Narrow fingers carry less current per um
 * than the 1 um XMN3 reference suggests, which 2.5 um fingers left too low.
+* XM6 has seven 16 um fingers to carry that current at the mirror load's
+* density. With fewer, D2 drops below D1 and the input offset grows.
 XM6A OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XM6B OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XM6C OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XM6D OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XM6E OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM6F OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM6G OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XM7A OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.957 ad=0.957 ps=7.18 pd=7.18
 XM7B OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.957 ad=0.957 ps=7.18 pd=7.18
 XM7C OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 as=0.957 ad=0.957 ps=7.18 pd=7.18

@@ -417,7 +417,11 @@ proc draw_ota {} {
     set x_ntap [expr {$xr + 0.69 + 0.8}]
     set xn [expr {$x_ntap - 0.18}]
     set x6 [expr {$x_ntap + 0.42 + 0.27 - 0.18}]
-    set ring_left [expr {$x6 + 12.1 + 0.2}]
+    set nf6 7
+    set x6_right [expr {$x6 + $nf6 * 2.29 + 0.65}]
+    set x_ntap_right [expr {$x6_right - 0.18 + 0.27}]
+    set xn_right [expr {$x_ntap_right + 0.42 + 0.18}]
+    set ring_left [expr {$xn_right + 0.2}]
     set ring_right [expr {$ring_left + 17.21}]
     set W [expr {$ring_right + 0.2}]
     set mirror_left [expr {$ring_right - 29.21}]
@@ -499,22 +503,26 @@ proc draw_ota {} {
 
     # place the second-stage PMOS
     set y6 2.3
-    device XM6 sky130_fd_pr__pfet_01v8_lvt $x6 $y6 w 16 l 2 nf 5 guard 0 topc 0 botc 1
+    device XM6 sky130_fd_pr__pfet_01v8_lvt $x6 $y6 w 16 l 2 nf $nf6 guard 0 topc 0 botc 1
     set d6 [expr {$x6 + 0.18}]
     set y_out6 10.8
-    ota_alternate $d6 2 5 18.8 19.3 $y_out6
-    ota_gate_bar $d6 2 0 4 2.3 2.595
-    via1_at [expr {$d6 + 3.5}] $y_d2
-    via1_at [expr {$d6 + 8.0}] $y_d2
+    ota_alternate $d6 2 $nf6 18.8 19.3 $y_out6
+    ota_gate_bar $d6 2 0 [expr {$nf6 - 1}] 2.3 2.595
+    foreach offset {3.5 8.0 12.5} {
+        via1_at [expr {$d6 + $offset}] $y_d2
+    }
 
-    # add a well tap beside XM6
+    # add well taps beside XM6
     # The mirror's ring alone leaves the foot of XM6 more than 15 um from
-    # an n-tap (LU.3), so a strip runs up its left side, tied to source s0.
+    # an n-tap (LU.3), so a strip runs up each side. The left one is tied
+    # to source s0, the right one runs up to the ring.
     ota_tap n $x_ntap 3.0 [expr {$x_ntap + 0.42}] 18.0
     rect m1 $x_ntap 3.0 [expr {[ota_strip $d6 2 0] + 0.115}] 18.0
+    ota_tap n $x_ntap_right 3.0 [expr {$x_ntap_right + 0.42}] 18.0
+    rect m1 $x_ntap_right 3.0 [expr {$x_ntap_right + 0.42}] 19.3
 
     # join XM6 drains to the plate
-    rect m2 [expr {$cap_right - 0.2}] [expr {$y_out6 - 0.15}] [ota_strip $d6 2 5] [expr {$y_out6 + 0.15}]
+    rect m2 [expr {$cap_right - 0.2}] [expr {$y_out6 - 0.15}] [ota_strip $d6 2 $nf6] [expr {$y_out6 + 0.15}]
     rect m3 [expr {$cap_right - 0.4}] [expr {$y_out6 - 0.3}] [expr {$cap_right + 0.3}] [expr {$y_out6 + 0.3}]
     via2_at [expr {$cap_right + 0.1}] $y_out6
 
@@ -610,7 +618,7 @@ proc draw_ota {} {
 
     # draw the PMOS n-well
     set ring_bottom 19.1
-    rect nwell $xn $y6 [expr {$x6 + 12.1}] [expr {$ring_bottom + 0.2}]
+    rect nwell $xn $y6 $xn_right [expr {$ring_bottom + 0.2}]
     rect nwell $xn [expr {$ring_bottom - 0.18}] [expr {$ring_right + 0.18}] [expr {$H - 0.42}]
 
     # place the mirror load
@@ -657,7 +665,9 @@ proc draw_ota {} {
     via1_at $x_s2 $y_d2_mirror
 
     # ring the mirror with n-taps
-    ota_ring n $mirror_left $ring_bottom $ring_right [expr {$H - 0.6}]
+    # The ring reaches left over the whole of XM6, whose source strips end
+    # in its bottom side.
+    ota_ring n [expr {$x6 + 0.3}] $ring_bottom $ring_right [expr {$H - 0.6}]
 
     # run OUT to the right edge
     set y_out 29.45
