@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and arithmetic before design work began, and a second reading of the plan and the specification added four cases. Each finding below worked a concrete case through the plan. The table gives the failing case, its severity, the fix, and the test or run that now covers it. Where the cover is not built yet, the entry says so and the item stands in ``signoff/pending``.
+The plan was reviewed by reading and arithmetic before design work began, and a second reading of the plan and the specification added four cases. A review of the first circuit, with its netlists, benches and waveforms, added five more. Each finding below worked a concrete case through the plan. The table gives the failing case, its severity, the fix, and the test or run that now covers it. Where the cover is not built yet, the entry says so and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -69,12 +69,76 @@ Second review
      - The two ripple terms are to be held together to 0.9 mV, one clock of ramp at ss_cold. The split between INN capacitance and comparator is not measured separately yet, so the fix is judged on the whole converter with the crossing moved off the midpoint between strobes.
      - ``supply_ripple_offset``, the ripple bench with VIN 0.4 LSB below mid-scale.
    * - S3
-     - ngspice drops the tc1 of res_xhigh_po, so no simulated conversion takes OUT below 0.65 V, while silicon at full scale and 125 C reaches 0.38 V. One DC gain at an unstated output level would hide an output stage that leaves saturation at 0.5 V.
+     - ngspice drops the temperature coefficient of res_xhigh_po (tc1 of -2.47e-3 per kelvin at 2000 Ohm/sq, with tc2 of 2.7e-6), so no simulated conversion at the three rows' points takes OUT below 0.65 V, while silicon at 0.98 of full scale at ff_hot reaches about 0.41 V. One DC gain at an unstated output level would hide an output stage that leaves saturation at 0.5 V.
      - moderate
-     - The OTA bench prints the DC gain at OUT of 0.35, 0.6, 0.85 and 1.1 V, and each value is judged.
-     - ``ota_gain``. Scaling R_int by its tc1 in the conversion benches is not built yet.
+     - The OTA bench prints the DC gain at OUT of 0.35, 0.6, 0.85 and 1.1 V, and each value is judged. A conversion at 0.98 of full scale at ff_hot takes OUT to 0.54 V in simulation.
+     - ``ota_gain`` and ``conversion_full_scale_hot``. No conversion covers OUT from 0.54 V down to 0.41 V. The real-number model is to carry the coefficient.
    * - S4
      - The VIN port asked for at least 1 kOhm of source resistance but set no maximum. Source resistance adds to R_int in INTEGRATE only, so a 100 kOhm divider reads 188 for 192.
      - moderate
      - The port table sets a maximum of 5 kOhm (0.2 LSB at code 192) and asks for a buffer above it.
      - The port table in the README.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The comparator and switch benches ran in no row, so an edit that broke the Ron difference, the reset Ron, the leakage, the offset, the step error or the kickback passed CI unless it moved a code at 0.25, 0.5 or 0.75 of full scale. R3 and R4 named those figures as their cover.
+     - moderate
+     - Project rows hold each figure to the plan's budget at every corner: Ron difference at most 2 kOhm, reset Ron at most 10 kOhm at the three levels and over the 10 mV sweep, leakage at most 50 pA into INN and 50 pA into X (half of the 100 pA budget each), comparator threshold within 0.2 mV, step error at most 0.5 mV, kickback at most 2 fC and decision delay at most 60 ns.
+     - ``switch_ron_difference``, ``switch_ron_reset``, ``switch_ron_reset_sweep``, ``switch_leakage_inn``, ``switch_leakage_x``, ``comparator_offset``, ``comparator_step_error``, ``comparator_kickback`` and ``comparator_delay``.
+   * - C2
+     - The comparator bench fed its block an ideal 4 uA, while IBCMP is 2.84 uA at ss_cold and 5.7 uA at ff_hot, so the ss_cold decision times were measured with 40% more current than the design has.
+     - minor
+     - The bench biases the comparator from the core's own IBCMP, with the core following VCM as in the converter. The comparator's supply current no longer counts its bias input, which the core draws.
+     - The comparator rows of C1, every corner.
+   * - C3
+     - The temperature coefficient of R_int behind S3 was read from the first term of the kit's formula, -1.47e-3 per kelvin, where the whole term gives -2.47e-3. Silicon's swing at full scale and ff_hot takes OUT to about 0.41 V, against 0.54 V simulated.
+     - minor
+     - The figure is corrected in S3 and in the design note on R_int's temperature coefficient, and a conversion at 0.98 of full scale runs at ff_hot. ``ota_gain`` holds the gain down to OUT of 0.35 V.
+     - ``conversion_full_scale_hot`` and ``ota_gain``. The model is to carry the coefficient.
+   * - C4
+     - The conversion_mismatch row passed with -3 to +4 LSB and a sigma of 1.76 LSB, so 3 sigma was 5.3 LSB against the limit of 5, where the plan budgeted 1.2 LSB.
+     - moderate
+     - The OTA's and the comparator's offsets were measured apart over the same 30 seeds, outside CI. The OTA exceeds its 0.8 mV budget and carries the excess over the plan, while the comparator carries the larger share within its budget (the design note on the offset split). No device was resized, and the auto-zero mode is the structural fix.
+     - ``conversion_mismatch`` and ``make mismatch-split``.
+   * - C5
+     - The OTA bench loaded OUT with one 4/0.5 um gate in place of the comparator, with only 5 deg of phase margin above the limit at ff_hot.
+     - minor
+     - Each loop of the OTA bench drives an ``oleslope_comparator`` biased from its own core's IBCMP, with its INN on the summing node.
+     - ``ota_phase_margin`` and ``ota_gain``.
+
+
+Crossing runs
+-------------
+
+The shortest bench of each block ran at the crossings of the specification's ranges (the design note on crossing corners) on the drawn core, and found two plan budgets that the drawing had lost. No row failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Drawn in 4 um fingers, the bias mirror took a model bin with a higher output conductance, and the reference line change rose from 1.34% to 1.49% at ss_cold and to 1.76% at ss, 1.62 V, 125 C with low passives.
+     - minor
+     - XMP1 to XMP3 are drawn in two 8 um fingers each, in the bin of the 16 um devices.
+     - ``reference_line``, ``core_reference_line`` and ``make crossings``.
+   * - X2
+     - Drawn in 2.5 um fingers, the second-stage sink XM7 carried 22 uA instead of 26 uA, so gm2/gm1 fell to 4.3 and the phase margin at ff_hot to 58.3 deg against the plan's 60.
+     - minor
+     - XM7 is eight fingers of 3.3 um, 30 uA at tt, the narrowest width that keeps 60 deg and a gm2/gm1 of 5 at ff_hot. XM6 grew from five to seven 16 um fingers with it, because at five it ran above the mirror load's current density, and the systematic offset of -0.34 mV at tt moved the codes at 0.75 of full scale by one.
+     - ``ota_phase_margin``, ``ota_zero_left_half_plane``, ``conversion_typical``, ``conversion_corners`` and ``make crossings``.
