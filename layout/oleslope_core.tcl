@@ -684,6 +684,7 @@ proc draw_ota {} {
 # rectangle of a label of a cell, in um in that cell's frame
 proc label_rect {cell name} {
     load $cell
+    # Reset the box, because findlabel fails on a box left in another cell.
     box 0 0 0 0
     findlabel $name
     set values [box values]

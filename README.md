@@ -21,39 +21,76 @@ The comparator's reference input is the summing node INN, not VCM. A supply edge
 
 ## Results
 
-Every figure below comes from the transistor-level schematic, with junction areas and estimated wire loads, simulated by `make test` (`signoff run signoff/oleslope.toml`, which CI runs on every landing). No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not built. The last run ended `SIGNOFF OPEN`: every binding row on transistors is met, and the model, logic and flow rows stand open in `signoff/pending`.
+Every figure below comes from `make test`, which runs `signoff run` on signoff/oleslope.toml and on signoff/oleslope_core.toml, as CI does on every landing. The core (reference and OTA) is drawn, and every row that simulates it runs its extraction from Magic, with capacitance only. The comparator, switches and RC are simulated from their schematics, with junction areas and estimated wire loads. The Source column says which. The real-number model is not built. The last run of signoff/oleslope.toml ended `SIGNOFF OPEN`: every binding row on transistors is met, and the model, logic and flow rows stand open in `signoff/pending`. The run of signoff/oleslope_core.toml ended `SIGNOFF PASS`.
 
-| Row | Limit | Result | Where |
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| conversion_typical | within 1 LSB | 0 LSB at 0.25, 0.5 and 0.75 of full scale | tt | extracted core, schematic blocks |
+| conversion_corners | within 2 LSB | 0 LSB at all nine points | tt, ss_cold, ff_hot | same |
+| conversion_mismatch | within 5 LSB | -3 to +5 LSB over 30 fixed-seed samples, sigma 2.04 LSB | tt, 0.25 of full scale | same |
+| supply_ripple | within 1 LSB | 0 LSB at 0, 62.5, 125 and 187.5 ns | tt, ss_cold, ff_hot | same |
+| reference_line | at most 3% | 0.95% to 1.34% (worst at ss_cold, -40 C) | each corner at -40, 27 and 125 C | extracted core |
+| startup | at least 1 uA | 2.84 to 5.71 uA | ramps of 1 us, 100 us and 10 ms, each corner | extracted core |
+| startup_release | at most 1% | below 2e-9 % | same | extracted core |
+| ota_gain | at least 60 dB | 70.6 to 77.5 dB over OUT of 0.35 to 1.1 V (worst at ff_hot, 0.35 V) | each corner | extracted core, schematic comparator load |
+| ota_phase_margin | at least 55 deg | 61.5 to 76.9 deg, integrate and reset loops (worst at ff_hot) | each corner | extracted core, schematic loads |
+| supply_current | at most 200 uA | 72.5 uA (55.6 uA at ss_cold, 105.2 uA at ff_hot, not judged) | tt, mid-scale | extracted core, schematic blocks |
+| inl, inl_stretch, model_agreement | 1 LSB, 0.5 LSB, 1 LSB | not measured, the model is not built | | |
+| logic_bench, logic_reset | 0 | not measured, the logic testbench is not built | | |
+| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | not measured, the flow script is not built | | |
+
+The core's own configuration judges the drawn core alone:
+
+| Row or check | Limit | Result | Where |
 |---|---|---|---|
-| conversion_typical | within 1 LSB | 0 LSB at 0.25, 0.5 and 0.75 of full scale | tt |
-| conversion_corners | within 2 LSB | 0 LSB at all nine points | tt, ss_cold, ff_hot |
-| conversion_mismatch | within 5 LSB | -3 to +4 LSB over 30 fixed-seed samples | tt, 0.25 of full scale |
-| supply_ripple | within 1 LSB | 0 LSB at 0, 62.5, 125 and 187.5 ns | tt, ss_cold, ff_hot |
-| reference_line | at most 3% | 0.94% to 1.34% (worst at ss_cold, -40 C) | each corner at -40, 27 and 125 C |
-| startup | at least 1 uA | 2.86 to 5.66 uA | ramps of 1 us, 100 us and 10 ms, each corner |
-| startup_release | at most 1% | below 2e-9 % | same |
-| ota_gain | at least 60 dB | 70.1 to 77.1 dB over OUT of 0.35 to 1.1 V (worst at ff_hot, 0.35 V) | each corner |
-| ota_phase_margin | at least 55 deg | 60.1 to 77.1 deg, integrate and reset loops (worst at ff_hot) | each corner |
-| supply_current | at most 200 uA | 68.8 uA (54.2 uA at ss_cold, 98.1 uA at ff_hot, not judged) | tt, mid-scale |
-| inl, inl_stretch, model_agreement | 1 LSB, 0.5 LSB, 1 LSB | not measured, the model is not built | |
-| logic_bench, logic_reset | 0 | not measured, the logic testbench is not built | |
-| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | not measured, the flow script is not built | |
+| drc | no error | none, in Magic's full rules and the PDK's KLayout deck | |
+| lvs | match | netgen match against analog/oleslope_core.spice | |
+| core_reference_line | at most 3% | 0.95% to 1.34% (worst at ss_cold, -40 C) | each corner at -40, 27 and 125 C |
 
-The project adds rows of its own from its design review:
+The project adds rows of its own from its design reviews:
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| supply_ripple_alignment | within 1 LSB | 0 LSB with the ripple at 375, 625 and 875 ns | each corner |
-| supply_ripple_offset | within 1 LSB | 0 LSB with VIN 0.4 LSB below mid-scale | ss_cold |
-| supply_ripple_edge_before_strobe | within 1 LSB | 0 LSB with each ripple edge ending 5 ns before a strobe | tt, ss_cold |
-| ota_zero_left_half_plane | Rz gm2 at least 1 | 1.49 to 2.42 | each corner |
-| ota_zero_beyond_gbw | 2.2 Rz gm1 at most 1 | 0.67 to 0.87 | each corner |
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| supply_ripple_alignment | within 1 LSB | 0 LSB with the ripple at 375, 625 and 875 ns | each corner | extracted core, schematic blocks |
+| supply_ripple_offset | within 1 LSB | 0 LSB with VIN 0.4 LSB below mid-scale | ss_cold | same |
+| supply_ripple_edge_before_strobe | within 1 LSB | 0 LSB with each ripple edge ending 5 ns before a strobe | tt, ss_cold | same |
+| conversion_full_scale_hot | within 2 LSB | +0.12 LSB at 0.98 of full scale | ff_hot | same |
+| ota_zero_left_half_plane | gm2 Rz Cc over the whole Miller capacitance at least 1 | 1.65 to 2.47 | each corner | extracted core |
+| ota_zero_beyond_gbw | 2.2 Rz Cc times the unity-gain frequency at most 1 | 0.66 to 0.73 | each corner | extracted core |
+| switch_ron_difference | at most 2 kOhm | 0.32 to 0.88 kOhm | each corner | schematic |
+| switch_ron_reset | at most 10 kOhm | 0.48 to 5.10 kOhm | each corner | schematic |
+| switch_ron_reset_sweep | at most 10 kOhm | 0.78 to 6.35 kOhm | each corner | schematic |
+| switch_leakage_inn | at most 50 pA | 0.20 to 8.59 pA | each corner | schematic |
+| switch_leakage_x | at most 50 pA | 0.20 to 15.2 pA | each corner | schematic |
+| comparator_offset | within 0.2 mV | -0.016 mV (the search's step is 0.03 mV) | each corner | schematic, bias from the extracted core |
+| comparator_step_error | at most 0.5 mV | 0 mV | each corner | same |
+| comparator_kickback | at most 2 fC | at most 1.3e-4 fC | each corner | same |
+| comparator_delay | at most 60 ns | 0.61 to 1.38 ns at 0.5 mV of overdrive | each corner | same |
 
-The ripple bench also prints the ripple's own share of OUT less INN at the first strobe after a ripple edge next to the crossing: at most 0.04 mV, and 0.32 mV where the edge ends 5 ns before the strobe, against 0.75 mV in the plan's budget.
+The ripple bench also prints the ripple's own share of OUT less INN at the first strobe after a ripple edge next to the crossing. With the extracted core it is at most 0.065 mV, and 0.32 mV where the edge ends 5 ns before the strobe, against 0.75 mV in the plan's budget. With the core's schematic, which has no wire loads of its own now, it is at most 0.047 mV, and 0.33 mV where the edge ends 5 ns before the strobe (`signoff sim signoff/oleslope.toml ripple --schematic`).
 
-Runs outside CI are recorded here with the command that made them:
+## Core layout
 
-`make range` converts one frame out of range, then one at mid-scale:
+![oleslope_core layout](doc/oleslope_core.png)
+
+The core is drawn by one Tcl script for Magic, layout/oleslope_core.tcl, which `make layout` runs into build/gds/oleslope_core.gds, and `make layout-plot` redraws the picture above. It measures 145.6 um by 32.6 um (4746 um2). The bias (left) and the OTA (right) are two cells with a VSS rail along the bottom and a VDD rail along the top, joined through a 6 um channel that carries NBIAS in metal2 and takes IBCMP down to the bottom edge in metal3. Every device comes from the PDK's own generators, and every wire is plain paint.
+
+| Block | Placement |
+|---|---|
+| OTA input pair XM1, XM2 | common-centroid cross-quad, two rows of 5 um fingers (A B B A over B A A B) on one TAIL, dummies at the row ends, p-tap guard ring |
+| OTA mirror load XM3, XM4 | 8 um fingers A B B A, dummies at the ends, one n-well with an n-tap guard ring |
+| Bias mirror XMP1 to XMP4 | one row D A B C X C B A D of 8 um fingers (4 um for XMP4), one n-well with an n-tap guard ring |
+| Bias NMOS pair XMN1, XMN2A to D | one row B B A B B of 10 um fingers with a dummy at each end, p-tap guard ring |
+| RS, Rz | res_high_po at the generator's widths, nine 1.41 um segments and one 0.69 um strip |
+| Cc | one 25 um by 25 um cap_mim_m3_1, top plate on CZ |
+
+The schematic lists every drawn finger as its own device, because the PDK's models are binned by finger width (see the design note on core finger binning). A planted fault in tests/faults takes one drain of the cross-quad to the wrong bus, and LVS catches it.
+
+## Runs outside CI
+
+Runs outside CI are recorded here with the command that made them.
+
+`make range` converts one frame out of range, then one at mid-scale, with the extracted core:
 
 | First frame | Corner | First code | Next code |
 |---|---|---|---|
@@ -61,7 +98,9 @@ Runs outside CI are recorded here with the command that made them:
 | VIN 0.6 V above VCM | tt | 255 with `ovf` | 128 |
 | VIN = 0 V | ss_cold | 0 with `udf` | 128 |
 
-`make ripple-sweep` runs the ripple bench at every 62.5 ns of the 1 us ripple period, at tt, ss_cold and ff_hot, at mid-scale and with VIN 0.4 LSB below it. All 96 runs read a code shift of 0 LSB, and the ripple's own share of OUT less INN at the strobe lay between -0.14 and +0.10 mV.
+`make ripple-sweep` runs the ripple bench at every 62.5 ns of the 1 us ripple period, at tt, ss_cold and ff_hot, at mid-scale and with VIN 0.4 LSB below it. Its last run was made before the core was drawn, on the core's schematic with its estimated wire loads: all 96 runs read a code shift of 0 LSB, and the ripple's own share of OUT less INN at the strobe lay between -0.14 and +0.10 mV. It has not been run on the extracted core.
+
+`make crossings` runs each block's shortest bench and one mid-scale conversion at the crossings of the specification's ranges (ss and ff at the other temperature end, ff at low supply, tt with high and with low passives), and `make mismatch-split` measures the OTA's and the comparator's offsets over the 30 fixed-seed samples. Their figures and conclusions are in the design notes on crossing corners and on the offset split. Every row holds at every crossing.
 
 ### Plan budgets not met yet
 
@@ -69,11 +108,12 @@ These are the plan's budgets for the blocks, tighter than the specification, and
 
 | Budget | Plan | Now | Source |
 |---|---|---|---|
-| OTA sigma(Vos) | 0.8 mV | about 1.5 mV | hand estimate from the kit's matching constants, 40 um2 input pair |
-| OTA gm2 / gm1 | at least 5 | 4.92 at ff_hot | rz bench |
-| Reference line change | 1% | 1.34% at ss_cold, -40 C | reference bench |
-| Comparator gate capacitance on INN | about 50 fF | 73 fF | comparator bench, cin_ff |
-| Comparator sigma(Vos) | 1.5 mV | 1.27 mV from 16 samples, not yet confirmed | comparator bench at tt under a temporary 16-sample mismatch row that the configuration does not keep |
+| OTA sigma(Vos) | 0.8 mV | 1.35 mV over the 30 fixed-seed samples, 1.45 mV over 300 | `make mismatch-split`, and its OTA deck over 300 samples |
+| Comparator sigma(Vos) | 1.5 mV | 1.53 mV over the 30 fixed-seed samples | `make mismatch-split` |
+| Code sigma under mismatch | 1.2 LSB | 2.04 LSB over the row's 30 samples, so 3 sigma is 6.1 LSB against the limit of 5, and 1.45 LSB over 60 samples of a second draw (`--seed 2`), as the two offsets predict | conversion_mismatch |
+| Reference line change | 1% | 1.34% at ss_cold, -40 C, and 1.36% at ss, 1.62 V, 125 C with low passives | reference bench, `make crossings` |
+| Comparator gate capacitance on INN | about 50 fF | 72 to 76 fF | comparator bench, cin_ff |
+| Comparator supply current | 40 uA | 40.3 uA at ff_hot (23.5 uA at tt) | comparator bench, its bias input excluded |
 
 ## Conversion frame
 
@@ -102,16 +142,16 @@ The count is the number of DEINTEGRATE strobes that still find OUT below INN. Th
 
 ## Simulation cost
 
-One mid-scale conversion frame at tt costs 63 s of one core, within the plan's 90 s (the conversion bench's deck from `make test`, rerun alone with `.option acct` under `/usr/bin/time`). Three quarters of it (48 s of 64 s of analysis) goes to evaluating the transistor models. The frame takes 48,500 accepted time points, 91 a clock, with 11,200 more rejected and 3.6 Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step). On a clean clone with an empty HOME, `.ci/run` took 813 s of wall time on 8 cores, against the plan's 30 minutes. Its spec check ran the rows' 87 simulations (39 conversions, 24 two-frame ripple runs and 24 short block runs) in 805 s.
+One mid-scale conversion frame at tt costs 65 s of one core with the extracted core, within the plan's 90 s (the conversion bench's deck from `make test`, rerun alone with `.option acct` under `/usr/bin/time`). Three quarters of it (48 s of 66 s of analysis) goes to evaluating the transistor models. The frame takes 48,500 accepted time points, 91 a clock, with 11,300 more rejected and 3.6 Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step). CI_TIME
 
 ## Tools
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, GNU make and Tcl. `signoff` judges every row of the specification, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, Magic with the sky130A PDK under `PDK_ROOT` (default /opt/pdk), netgen and KLayout (which `signoff` runs for LVS and DRC), GNU make and Tcl. KLayout also draws the layout picture. `signoff` judges every row of the specification, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints.
 
 On a fresh machine of the project's kind, two commands do the whole set-up:
 
     make sim      # one mid-scale conversion at tt; prints code = 128
-    make test     # builds, runs the measure tests, then signoff run signoff/oleslope.toml
+    make test     # builds the sequencer and the layout, runs the measure tests, then signoff run on each configuration
 
 `.ci/run` installs what is missing and calls `make test`.
 
@@ -120,10 +160,12 @@ On a fresh machine of the project's kind, two commands do the whole set-up:
 | Path | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block: bias, OTA, core, comparator, switch, RC, and the unlisted top level `oleslope_analog` |
+| `layout/` | the core's Magic script and the script of its picture |
 | `rtl/oleslope_seq.sv` | sequencer and counter |
 | `sim/oleslope_seq_cosim.sv` | d_cosim wrapper with one input vector and one output vector |
 | `benches/` | ngspice testbenches, with their measures in `.inc` files |
-| `signoff/` | the configuration, the locked limits and the open items |
+| `signoff/` | the configurations, the locked limits and the open items |
+| `sweeps/` | configurations and decks of the runs outside CI (crossings, offset split) |
 | `tests/cases/` | known-answer tests of the benches' measures |
 | `tests/faults/` | planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout picture |

@@ -4,7 +4,7 @@ At 0.25 of full scale the code moves 0.64 LSB per mV of OTA offset and 0.73 LSB 
 
 ## Running
 
-    make mismatch-split       # JOBS=2 by default, about 6 minutes
+    make mismatch-split       # JOBS=2 by default, about 5 minutes
 
 The target runs two decks through `sweeps/mismatch.toml` with 30 samples at tt, into `build/mismatch-split/`:
 
@@ -13,27 +13,29 @@ The target runs two decks through `sweeps/mismatch.toml` with 30 samples at tt, 
 | `sweeps/ota_offset.sp` | ota_offset_mv | the core as a unity follower on VCM, OUT less INP at the operating point |
 | `sweeps/comparator_offset.sp` | offset_mv | the comparator bench's fixture, threshold bisected to 20 uV within 10 mV, one strobe a run |
 
-The comparator bench itself prints offset_mv too, but its delay measures find no edge in a sample whose offset exceeds their 0.5 mV overdrive, and that voids the sample. `spec/values.csv` lists every sample under the rows ota_offset_samples and comparator_offset_samples, and the rows ota_offset_sigma and comparator_offset_sigma hold the sigmas to the plan's budgets. The target exits non-zero while the OTA misses its budget.
+The comparator bench itself prints offset_mv too, but its delay measures find no edge in a sample whose offset exceeds their 0.5 mV overdrive, and that voids the sample. `spec/values.csv` lists every sample under the rows ota_offset_samples and comparator_offset_samples, and the rows ota_offset_sigma and comparator_offset_sigma hold the sigmas to the plan's budgets. The target exits non-zero when a row misses, and both sigma rows miss now.
 
 A seed draws each device in the order in which the deck lists it, so sample n of the OTA deck does not hold the same OTA as sample n of a conversion. Only the sigmas compare, and each sigma from 30 samples carries about 13% of standard error.
 
 ## Results
 
-The core is simulated from its extracted layout and the comparator from its schematic.
+The core is simulated from its extracted layout and the comparator from its schematic. The figures come from one run of `make mismatch-split`, and the OTA's 300 samples from the same bench run alone:
 
-| Block | Mean | Sigma, 30 samples | Plan sigma | LSB per mV | Sigma in LSB |
-|---|---|---|---|---|---|
-| OTA | +0.14 mV | 1.14 mV | 0.8 mV | 0.64 | 0.73 |
-| Comparator | -0.25 mV | 1.46 mV | 1.5 mV | 0.73 | 1.06 |
+    signoff sim sweeps/mismatch.toml ota_offset --corner tt --samples 300 -j 2
 
-The OTA's 30 samples read low. Over 300 samples its sigma is 1.40 mV, and 1.48 mV on the core's former schematic (1.56 mV over the first 30), close to the 1.5 mV that the kit's matching constants give for this input pair and mirror load.
+| Block | Mean | Sigma, 30 samples | Sigma, 300 samples | Plan sigma | LSB per mV | Sigma in LSB |
+|---|---|---|---|---|---|---|
+| OTA | +0.09 mV | 1.35 mV | 1.45 mV | 0.8 mV | 0.64 | 0.86 (0.93 over 300) |
+| Comparator | +0.12 mV | 1.53 mV | | 1.5 mV | 0.73 | 1.12 |
 
-The two terms add as root sum of squares. With the OTA at 1.14 mV they predict 1.29 LSB, and 1.39 LSB with the 300-sample figure. An input centred between two strobes adds 1/12 LSB squared of rounding, which gives 1.32 and 1.42 LSB. The conversion_mismatch row, run on the same netlists, reads -4 to +3 LSB with a sigma of 1.48 LSB:
+Over 300 samples the OTA reads a sigma of 1.45 mV and a mean of +0.04 mV. The sigma is close to the 1.5 mV that the kit's matching constants give for this input pair and mirror load, and the 30 samples read 7% low, well within their error. The OTA's mean lies near zero now that XM6 runs at the mirror load's current density (see the note on core finger binning). XM6's two added fingers also changed the core's netlist, so a seed no longer draws the same devices as it did on the earlier core.
 
-    signoff sim signoff/oleslope.toml conversion --corner tt --samples 30 --at vin_fs=0.25
+The two terms add as root sum of squares. With the OTA at 1.35 mV they predict 1.41 LSB, and 1.45 LSB with the 300-sample figure. An input centred between two strobes adds 1/12 LSB squared of rounding, which gives 1.44 and 1.48 LSB. The conversion_mismatch row of a full `signoff run signoff/oleslope.toml`, on the same netlists, reads -3 to +5 LSB with a sigma of 2.04 LSB and a mean of +0.63 LSB.
 
-On the core's former schematic the row read 1.76 LSB, against 1.46 LSB predicted from 1.56 mV and 1.46 mV. Both agree within the error of 30 samples, so no third source is needed to explain the spread.
+The measured sigma lies 38 to 42% above the predictions, about three standard errors of a 30-sample sigma. Three of its 30 samples read 4 or 5 LSB, each more than 2.5 predicted sigmas from zero. Either this set of 30 reads high, or a source outside the two offsets adds about 1.4 LSB in quadrature. A second draw of 60 samples settles it: it reads -2 to +4 LSB with a sigma of 1.45 LSB and a mean of +0.72 LSB, as predicted, so the row's 30 samples read high by chance.
+
+    signoff sim signoff/oleslope.toml conversion --corner tt --samples 60 --seed 2 --at vin_fs=0.25
 
 ## Conclusion
 
-The comparator carries the larger share, 1.06 LSB or about 60% of the variance, but it lies within its own 1.5 mV budget. The OTA, at 1.40 mV against 0.8 mV, carries the excess over the plan. With the OTA at its budget (0.51 LSB) the prediction falls to 1.18 LSB, the plan's 1.2 LSB. The offset that must come down is therefore the OTA's. A smaller comparator offset would also narrow the spread, but the comparator already meets its budget.
+The comparator carries 63% of the predicted variance with the 30-sample OTA figure and 59% with the 300-sample one. It reads 1.53 mV against its own 1.5 mV budget, a miss well within the 13% error of 30 samples. The OTA, at 1.45 mV against 0.8 mV, carries the excess over the plan. With the OTA at its budget (0.51 LSB) the prediction falls to 1.23 LSB, against the plan's 1.2 LSB. The offset that must come down is therefore the OTA's. The row's own 30 samples read 2.04 LSB, and 3 sigma of 6.1 LSB is above its limit of 5, although each sample holds. With the 60 further samples at 1.45 LSB, a smaller OTA offset alone would bring the spread to the plan.
