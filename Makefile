@@ -18,9 +18,12 @@ build/seq.vvp: rtl/oleslope_seq.sv sim/oleslope_seq_cosim.sv
 	iverilog -g2012 -o $@ -s oleslope_seq_cosim $^
 
 # Draw the core in Magic, every time, because a fault patches the script
+# Magic can end a failed script without an error status, so a GDS must be written anew.
 layout:
 	mkdir -p build/gds
-	cd build/gds && $(MAGIC) ../../layout/oleslope_core.tcl
+	rm -f build/gds/oleslope_core.gds
+	cd build/gds && $(MAGIC) ../../layout/oleslope_core.tcl < /dev/null
+	test -s build/gds/oleslope_core.gds
 
 # Plot the core's layout for the documentation
 layout-plot: layout
