@@ -142,7 +142,7 @@ The count is the number of DEINTEGRATE strobes that still find OUT below INN. Th
 
 ## Simulation cost
 
-One mid-scale conversion frame at tt costs 65 s of one core with the extracted core, within the plan's 90 s (the conversion bench's deck from `make test`, rerun alone with `.option acct` under `/usr/bin/time`). Three quarters of it (48 s of 66 s of analysis) goes to evaluating the transistor models. The frame takes 48,500 accepted time points, 91 a clock, with 11,300 more rejected and 3.6 Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step). CI_TIME
+One mid-scale conversion frame at tt costs 65 s of one core with the extracted core, within the plan's 90 s (the conversion bench's deck from `make test`, rerun alone with `.option acct` under `/usr/bin/time`). Three quarters of it (48 s of 66 s of analysis) goes to evaluating the transistor models. The frame takes 48,500 accepted time points, 91 a clock, with 11,300 more rejected and 3.6 Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step). On a clean clone with an empty HOME, `.ci/run` took 812 s of wall time on 8 cores, against the plan's 30 minutes. The spec check of signoff/oleslope.toml ran the rows' 94 simulations (40 conversions, 24 two-frame ripple runs and 30 short block runs) in 789 s, and signoff/oleslope_core.toml took seconds.
 
 ## Tools
 
