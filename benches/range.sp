@@ -13,14 +13,7 @@ Vdd vdd 0 {vdd}
 Vvin vin_source 0 pwl(0 {vcm + vin_first_fs*(vcm - vrefn)} {frame_end + 1u} {vcm + vin_first_fs*(vcm - vrefn)}
 + {frame_end + 1.01u} {vcm + vin_fs*(vcm - vrefn)})
 Rvin vin_source vin 1k
-Vvcm vcm_source 0 {vcm}
-Rvcm vcm_source vcm 1k
-Vvrefn vrefn_source 0 {vrefn}
-Rvrefn vrefn_source vrefn 1k
-
-.include sequencer.inc
-
-Xadc vdd 0 vin vcm vrefn clk phi_rst phi_mid phi_in phi_ref cmp oleslope_analog
+.include converter.inc
 
 .tran 10n {frame_end + frame + 0.3u}
 .save v(valid) v(code_value) v(ovf) v(udf) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -17,14 +17,7 @@ Vripple vdd vdd_clean pulse(0 50m {frame_end + ripple_delay_ns*1n} 5n 5n 495n 1u
 * references, each through 1 kOhm
 Vvin vin_source 0 {vcm + vin_fs*(vcm - vrefn)}
 Rvin vin_source vin 1k
-Vvcm vcm_source 0 {vcm}
-Rvcm vcm_source vcm 1k
-Vvrefn vrefn_source 0 {vrefn}
-Rvrefn vrefn_source vrefn 1k
-
-.include sequencer.inc
-
-Xadc vdd 0 vin vcm vrefn clk phi_rst phi_mid phi_in phi_ref cmp oleslope_analog
+.include converter.inc
 
 .tran 10n {frame_end + frame + 0.3u}
 .save v(valid) v(code_value) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

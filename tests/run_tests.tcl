@@ -44,15 +44,43 @@ proc figures {deck log} {
     return $found
 }
 
+# run one script case and return its figures, as for a deck
+# The command runs from the project's root, and a non-zero exit voids every figure.
+proc script_figures {case log} {
+    global root
+    set handle [open $case]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^#\s*command:\s*(.+)$} $text -> command]} {
+        return -code error "no command line"
+    }
+    set here [pwd]
+    cd $root
+    set status [catch {exec sh -c $command >& $log}]
+    cd $here
+    if {$status} { return -code error "command failed, see $log" }
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    set found [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict lappend found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
 # check one case against its expect lines
 proc check {deck log} {
     set handle [open $deck]
     set text [read $handle]
     close $handle
-    set expects [regexp -all -inline -line {^\*\s*expect(-fail|-each)?\s+(\w+)(.*)$} $text]
+    set expects [regexp -all -inline -line {^[*#]\s*expect(-fail|-each)?\s+(\w+)(.*)$} $text]
     if {[llength $expects] == 0} { return [list "no expect lines"] }
+    set reader [expr {[file extension $deck] eq ".case" ? "script_figures" : "figures"}]
     # A run that errors counts only where every expected figure must fail.
-    if {[catch {figures $deck $log} found]} {
+    if {[catch {$reader $deck $log} found]} {
         set kinds [lsort -unique [lmap {all kind name wanted} $expects {set kind}]]
         return [expr {$kinds eq "-fail" ? {} : [list $found]}]
     }
@@ -93,7 +121,7 @@ proc check {deck log} {
 set passed 0
 set failed 0
 set missed 0
-foreach deck [lsort [glob -directory $cases *.sp]] {
+foreach deck [lsort [glob -directory $cases *.sp *.case]] {
     set name [file rootname [file tail $deck]]
     puts -nonewline "$name ... "
     flush stdout
