@@ -6,7 +6,7 @@ CORNER  ?= tt
 export PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout layout-plot sim tests test range ripple-sweep crossings mismatch-split clean
+.PHONY: all build layout layout-plot sim tests test range ripple-sweep crossings mismatch-split linearity flow datasheet clean
 
 all: build
 
@@ -62,6 +62,33 @@ crossings: build
 mismatch-split: build
 	$(SIGNOFF) sim sweeps/mismatch.toml ota_offset comparator_offset --corner tt --samples 30 -j $(JOBS) \
 	    --out build/mismatch-split
+
+# Run the model over every code at the three corners (outside CI)
+linearity: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --at steps_per_code=32 --out build/linearity/run
+	for corner in tt ss_cold ff_hot; do \
+	    mkdir -p build/linearity/$$corner && \
+	    cp build/linearity/run/spec/model/$$corner*/transfer.txt build/linearity/run/spec/model/$$corner*/linearity.txt \
+	        build/linearity/$$corner/ || exit 1; \
+	done
+
+# Take the sequencer through the OpenROAD flow into build/flow
+flow:
+	tclsh benches/flow.tcl build/flow
+
+# Write the datasheet from the last run of `make test`, with plots from simulations of its own
+datasheet: build build/venv/matplotlib.stamp
+	$(SIGNOFF) sim sweeps/plots.toml plot_crossing --corner tt --samples 0 --at ripple_mv=0,50 -j $(JOBS) \
+	    --out build/plots/plot_crossing
+	$(SIGNOFF) sim sweeps/plots.toml plot_loop --corner tt --samples 0 --out build/plots/plot_loop
+	$(SIGNOFF) sim sweeps/plots.toml plot_startup --corner tt --samples 0 --out build/plots/plot_startup
+	build/venv/bin/python doc/datasheet.py
+
+# Install matplotlib for the datasheet's plots
+build/venv/matplotlib.stamp:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet 'matplotlib>=3.6'
+	touch $@
 
 # Run the short tests of the benches' own measurements
 tests: build

@@ -105,7 +105,7 @@ Review of the first circuit
      - The temperature coefficient of R_int behind S3 was read from the first term of the kit's formula, -1.47e-3 per kelvin, where the whole term gives -2.47e-3. Silicon's swing at full scale and ff_hot takes OUT to about 0.41 V, against 0.54 V simulated.
      - minor
      - The figure is corrected in S3 and in the design note on R_int's temperature coefficient, and a conversion at 0.98 of full scale runs at ff_hot. ``ota_gain`` holds the gain down to OUT of 0.35 V.
-     - ``conversion_full_scale_hot`` and ``ota_gain``. The model is to carry the coefficient.
+     - ``conversion_full_scale_hot`` and ``ota_gain``. The real-number model scales R_int by the body's coefficients at each corner, so ``inl`` covers the wider swing at ff_hot over every code.
    * - C4
      - The conversion_mismatch row passed with -3 to +4 LSB and a sigma of 1.76 LSB, so 3 sigma was 5.3 LSB against the limit of 5, where the plan budgeted 1.2 LSB.
      - moderate
@@ -117,6 +117,8 @@ Review of the first circuit
      - Each loop of the OTA bench drives an ``oleslope_comparator`` biased from its own core's IBCMP, with its INN on the summing node.
      - ``ota_phase_margin`` and ``ota_gain``.
 
+
+The first review left the sequences of ``en`` and ``rst_n`` in the middle of a frame to the designers. The self-checking sequencer bench around the model now drops and raises ``en`` and asserts ``rst_n`` in the middle of a frame, and checks every code, flag, ``valid`` pulse and switch phase against the frame schedule (``logic_bench``).
 
 Crossing runs
 -------------

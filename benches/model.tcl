@@ -1,0 +1,220 @@
+#!/usr/bin/env tclsh
+# oleslope model bench
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set benches [file join $root benches]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc progress {message} {
+    puts stderr "model: $message"
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_CORNER} {
+    if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
+}
+set run $env(SIGNOFF_DIR)
+set parameters_only [expr {$argv eq "parameters"}]
+if {!$parameters_only && [llength $argv] > 0} { fail "usage: model.tcl \[parameters\]" }
+set steps_per_code [expr {[info exists env(SIGNOFF_STEPS_PER_CODE)] ? $env(SIGNOFF_STEPS_PER_CODE) : 16}]
+if {![string is double -strict $steps_per_code] || $steps_per_code != round($steps_per_code) || $steps_per_code < 8} {
+    fail "steps_per_code must be a whole number of at least 8"
+}
+set steps_per_code [expr {round($steps_per_code)}]
+
+# inline a bench file and its includes
+# The kit's models and every cell come from signoff's header and netlist, so a deck's own
+# includes of analog/ cells are dropped, and oleslope_analog.spice is inlined without its includes.
+proc expand {path {depth 0}} {
+    global root
+    if {$depth > 8} { fail "includes nested too deep at $path" }
+    set handle [open $path]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set result {}
+    set analog [file join $root analog]
+    foreach line [lrange $lines [expr {$depth == 0 ? 1 : 0}] end] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> target]} {
+            set target [file normalize [file join [file dirname $path] $target]]
+            if {[file dirname $target] eq $analog} {
+                if {[file tail $target] eq "oleslope_analog.spice"} {
+                    lappend result {*}[expand $target [expr {$depth + 1}]]
+                }
+                continue
+            }
+            lappend result {*}[expand $target [expr {$depth + 1}]]
+        } elseif {[regexp -nocase {^\s*\.end\s*$} $line] || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            continue
+        } else {
+            lappend result [string map [list {$ROOT} $root] $line]
+        }
+    }
+    return $result
+}
+
+# write a deck from a bench file with parameter overrides
+proc write_deck {source name {overrides {}}} {
+    global run env
+    set handle [open $source]
+    gets $handle title
+    close $handle
+    set body {}
+    foreach line [expand $source] {
+        set skip 0
+        dict for {parameter value} $overrides {
+            if {[regexp -nocase "^\\s*\\.param\\s+$parameter\\s*=\\s*\\S+\\s*$" $line]} { set skip 1 }
+        }
+        if {!$skip} { lappend body $line }
+    }
+    set handle [open [file join $run $name.sp] w]
+    puts $handle $title
+    puts $handle ".include $env(SIGNOFF_HEADER)"
+    puts $handle ".include $env(SIGNOFF_NETLIST)"
+    puts $handle [join $body "\n"]
+    dict for {parameter value} $overrides { puts $handle ".param $parameter=$value" }
+    puts $handle ".end"
+    close $handle
+}
+
+# check a finished ngspice log
+proc check_log {name} {
+    global run
+    set log [file join $run $name.log]
+    if {![file exists $log]} { fail "$name left no log" }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y} $line] || [regexp -nocase {\yfailed\y} $line]} {
+            fail "$name: [string trim $line] (see $log)"
+        }
+    }
+    return $text
+}
+
+# run one deck to the end
+proc simulate {name} {
+    global run
+    progress "running $name"
+    if {[catch {exec sh -c "cd '$run' && ngspice -b $name.sp > $name.log 2>&1"}]} {
+        fail "ngspice stopped on $name (see [file join $run $name.log])"
+    }
+    return [check_log $name]
+}
+
+# read one "name = number" figure from a log
+proc figure {text name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        fail "no figure $name"
+    }
+    return $value
+}
+
+file mkdir $run
+set handle [open [file join $run .spiceinit] w]
+puts $handle "set num_threads=1"
+close $handle
+
+# compile the model with the sequencer
+set vvp [file join $run model.vvp]
+if {[catch {exec iverilog -g2012 -o $vvp [file join $root rtl oleslope_seq.sv] \
+        [file join $root model oleslope_analog_model.sv] [file join $root model oleslope_model.sv] \
+        [file join $benches model_sweep.sv]} message]} {
+    fail "iverilog: $message"
+}
+
+# transistor conversions at mid-scale and 0.4 LSB above it, in the background
+set conversions [dict create mid 0.5 above [expr {0.5 + 0.4/256.0}]]
+if {$parameters_only} { set conversions {} }
+dict for {point vin_fs} $conversions {
+    write_deck [file join $benches conversion.sp] conversion_$point [dict create vin_fs $vin_fs]
+    exec sh -c "cd '$run' && { ngspice -b conversion_$point.sp > conversion_$point.log 2>&1; echo \$? > conversion_$point.status; }" &
+}
+if {!$parameters_only} { progress "transistor conversions started" }
+
+# block simulations for the model's parameters
+foreach block {ota switch rc reset} {
+    write_deck [file join $benches model_$block.sp] model_$block
+    simulate model_$block
+}
+
+# comparator on the de-integration ramp that R_int and C_int give at this corner
+if {[catch {exec tclsh [file join $benches model_params.tcl] --slope $run $env(SIGNOFF_TEMP) 2>@1} slope]} {
+    fail "ramp slope: $slope"
+}
+write_deck [file join $benches model_comparator.sp] model_comparator [dict create ramp_v_per_s [figure $slope ramp_v_per_s]]
+simulate model_comparator
+
+# parameters at this corner
+progress "extracting parameters"
+if {[catch {exec tclsh [file join $benches model_params.tcl] $run $env(SIGNOFF_TEMP) 2>@1} parameter_figures]} {
+    fail "parameter extraction: $parameter_figures"
+}
+if {$parameters_only} {
+    puts $parameter_figures
+    exit 0
+}
+
+# convert a list of VIN with the model
+proc model_sweep {name inputs} {
+    global run vvp
+    set handle [open [file join $run $name.vin] w]
+    foreach vin $inputs { puts $handle [format %.9f $vin] }
+    close $handle
+    if {[catch {exec vvp -n $vvp +model_params=[file join $run model.params] +vin_list=[file join $run $name.vin] \
+            +transfer=[file join $run $name.txt] > [file join $run $name.vvp.log] 2>@1}]} {
+        fail "model run $name stopped (see [file join $run $name.vvp.log])"
+    }
+    set handle [open [file join $run $name.txt]]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[llength $lines] != [llength $inputs]} { fail "model run $name converted [llength $lines] of [llength $inputs] inputs" }
+    return $lines
+}
+
+# sweep every code from half an LSB below zero to half an LSB above 255
+set lsb [expr {0.5/256.0}]
+set inputs {}
+set count [expr {256*$steps_per_code}]
+for {set k 0} {$k < $count} {incr k} {
+    lappend inputs [expr {1.0 + (($k + 0.5)/$steps_per_code - 0.5)*$lsb}]
+}
+progress "model sweep of $count conversions"
+model_sweep transfer $inputs
+if {[catch {exec tclsh [file join $benches linearity.tcl] [file join $run transfer.txt] [file join $run linearity.txt] 2>@1} linearity_figures]} {
+    fail "linearity: $linearity_figures"
+}
+
+# model codes at the two conversion points
+set model_codes [dict create]
+dict for {point vin_fs} $conversions {
+    set line [lindex [model_sweep model_$point [list [expr {1.0 + $vin_fs*0.5}]]] 0]
+    dict set model_codes $point [lindex $line 1]
+}
+
+# wait for the transistors
+progress "waiting for the transistor conversions"
+set transistor_codes [dict create]
+dict for {point vin_fs} $conversions {
+    set status [file join $run conversion_$point.status]
+    while {![file exists $status] || [file size $status] == 0} { after 2000 }
+    set handle [open $status]
+    set code [string trim [read $handle]]
+    close $handle
+    if {$code ne "0"} { fail "ngspice stopped on conversion_$point (see [file join $run conversion_$point.log])" }
+    set text [check_log conversion_$point]
+    dict set transistor_codes $point [expr {round([figure $text code])}]
+}
+
+# figures
+puts $parameter_figures
+puts $linearity_figures
+foreach point {mid above} {
+    puts "model_code_$point = [dict get $model_codes $point]"
+    puts "transistor_code_$point = [dict get $transistor_codes $point]"
+}
+puts "agreement_lsb = [expr {[dict get $model_codes mid] - [dict get $transistor_codes mid]}]"
+puts "agreement_above_lsb = [expr {[dict get $model_codes above] - [dict get $transistor_codes above]}]"

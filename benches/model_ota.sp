@@ -1,0 +1,32 @@
+* oleslope model: OTA static transfer
+.include ../analog/oleslope_core.spice
+.include ../analog/oleslope_bias.spice
+.include ../analog/oleslope_ota.spice
+.include ../analog/oleslope_comparator.spice
+
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+
+Vdd VDD 0 {vdd}
+
+* core in a follower loop whose level shift sets OUT
+* INN sits 1 V - level above OUT, so OUT settles at the level while the
+* OTA holds INN within its offset of VCM. The comparator loads OUT.
+Vcm CM 0 1.0
+Rcm CM INP 1k
+Xcore VDD 0 INP INN OUT IB oleslope_core
+Xcmp VDD 0 OUT INN VDD IB CMP oleslope_comparator
+Vshift INN OUT 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* sweep OUT from near ground to near VDD
+echo "model: OTA transfer"
+dc Vshift 0.98 -0.78 -0.01
+let vd = v(inp) - v(inn)
+wrdata ota_transfer.txt v(out) vd
+.endc
+.end

@@ -1,0 +1,343 @@
+// oleslope sequencer bench around the model
+`timescale 1ns / 1ps
+
+module oleslope_logic_tb;
+
+    localparam real PERIOD = 250.0;
+    localparam int LAST_TICK = 532;
+    localparam int RESET_LAST = 19;
+    localparam int INTEGRATE_LAST = 275;
+    localparam int DEINTEGRATE_LAST = 531;
+
+    // checked outputs
+    localparam int CHECK_VALID = 0;
+    localparam int CHECK_CODE = 1;
+    localparam int CHECK_OVF = 2;
+    localparam int CHECK_UDF = 3;
+    localparam int CHECK_PHI_RST = 4;
+    localparam int CHECK_PHI_MID = 5;
+    localparam int CHECK_PHI_IN = 6;
+    localparam int CHECK_PHI_REF = 7;
+    localparam int CHECKS = 8;
+
+    real vin = 1.0;
+    string vin_kind = "power-up";
+    real vcm = 1.0;
+    real vrefn = 0.5;
+    logic clk = 1'b0;
+    logic rst_n;
+    logic en = 1'b1;
+    wire phi_rst, phi_mid, phi_in, phi_ref, cmp, valid, ovf, udf;
+    wire [7:0] code;
+
+    oleslope_model converter (
+        .vin(vin), .vcm(vcm), .vrefn(vrefn), .clk(clk), .rst_n(rst_n), .en(en),
+        .phi_rst(phi_rst), .phi_mid(phi_mid), .phi_in(phi_in), .phi_ref(phi_ref), .cmp(cmp),
+        .code(code), .valid(valid), .ovf(ovf), .udf(udf)
+    );
+
+    // 4 MHz clock
+    always #(PERIOD / 2) clk = ~clk;
+
+    // model parameters, as the model read them
+    real r_int, c_int, ron_ref, ron_reset, r_int_delay, leak_inn, reset_step, cmp_offset, cmp_delay;
+    real inn_reset;
+    real slope_ref;
+    real delay_clocks;
+
+    int ref_tick = 0;
+    logic ref_valid = 1'b0;
+    int failures = 0;
+    int frames_checked = 0;
+    logic wrong[CHECKS];
+
+    // take the parameters that the model read from its file
+    task load_parameters();
+        #1;
+        r_int = converter.analog.r_int;
+        c_int = converter.analog.c_int;
+        ron_ref = converter.analog.ron_ref;
+        ron_reset = converter.analog.ron_reset;
+        r_int_delay = converter.analog.r_int_delay;
+        leak_inn = converter.analog.leak_inn;
+        reset_step = converter.analog.reset_step;
+        cmp_offset = converter.analog.cmp_offset;
+        cmp_delay = converter.analog.cmp_delay;
+        $display("logic_tb: model read %0d OTA points, %0d S_in points", converter.analog.ota_points, converter.analog.ron_points);
+    endtask
+
+    // find INN where RESET leaves it, OUT + vd(OUT) = VCM
+    task find_reset_point();
+        real below, above, fraction;
+        int found;
+        found = 0;
+        for (int k = 1; k < converter.analog.ota_points; k++) begin
+            below = converter.analog.ota_sum[k-1] - vcm;
+            above = converter.analog.ota_sum[k] - vcm;
+            if (!found && below <= 0 && above > 0) begin
+                fraction = -below / (above - below);
+                inn_reset = vcm - (converter.analog.ota_vd[k-1] + fraction * (converter.analog.ota_vd[k] - converter.analog.ota_vd[k-1]));
+                found = 1;
+            end
+        end
+        if (!found) $fatal(1, "logic_tb: the OTA table never holds OUT on INN");
+    endtask
+
+    // change of the C_int voltage (INN less OUT) in one clock of INTEGRATE
+    function real slope_in(real value);
+        return (leak_inn + (value - inn_reset) / (r_int + converter.analog.ron_at(value))) * PERIOD * 1e-9 / c_int;
+    endfunction
+
+    // predicted count of one frame, -1 when the last INTEGRATE strobe already trips
+    // R_int's delay takes that much off the start of each ramp and adds it at the end, so
+    // INTEGRATE keeps its 256 clocks and the trip comes later by the delay.
+    function int expected_count(real value);
+        real trip;
+        int count;
+        if (reset_step + (255.5 - delay_clocks) * slope_in(value) < -cmp_offset) return -1;
+        trip = (-cmp_offset - reset_step - 256.0 * slope_in(value)) / slope_ref + delay_clocks;
+        if (trip > 1000.0) return 256;
+        count = $rtoi($floor(trip + 0.5));
+        if (count < 0) count = 0;
+        if (count > 256) count = 256;
+        return count;
+    endfunction
+
+    // VIN whose trip lies the given number of clocks into DEINTEGRATE
+    function real input_for(real clocks);
+        real slope, value;
+        slope = (-cmp_offset - slope_ref * (clocks - delay_clocks) - reset_step) / 256.0;
+        value = vcm;
+        repeat (4) value = inn_reset + (slope * c_int / (PERIOD * 1e-9) - leak_inn) * (r_int + converter.analog.ron_at(value));
+        return value;
+    endfunction
+
+    // VIN at the centre of one code
+    // Code 0 in range spans only the first half clock, so its centre is a quarter clock in.
+    function real code_input(int wanted);
+        real value;
+        value = input_for(wanted == 0 ? 0.25 : wanted);
+        if (expected_count(value) != wanted)
+            $fatal(1, "logic_tb: the centre of code %0d, %.6f V, predicts count %0d", wanted, value, expected_count(value));
+        return value;
+    endfunction
+
+    // count a failure
+    task fail(input string message);
+        failures++;
+        $display("FAIL at %0t, frame clock %0d: %0s", $realtime, ref_tick, message);
+    endtask
+
+    // check once on each call
+    task check_frame(input int id, input logic ok, input string message);
+        if (!ok) fail(message);
+        wrong[id] = !ok;
+    endtask
+
+    // check on every clock, counting each run of wrong clocks once
+    task check_clock(input int id, input logic ok, input string message);
+        if (!ok && !wrong[id]) fail(message);
+        wrong[id] = !ok;
+    endtask
+
+    // keep the frame clock the specification sets
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ref_tick <= 0;
+            ref_valid <= 1'b0;
+        end else if (!en) begin
+            ref_tick <= 0;
+            ref_valid <= 1'b0;
+        end else begin
+            ref_tick <= (ref_tick == LAST_TICK) ? 0 : ref_tick + 1;
+            ref_valid <= (ref_tick == LAST_TICK);
+        end
+    end
+
+    // expected outputs
+    int frame_count = 0;
+    real frame_vin = 1.0;
+    string frame_kind = "";
+    logic [7:0] held_code = 8'd0;
+    logic held_ovf = 1'b0;
+    logic held_udf = 1'b0;
+    logic reset_seen = 1'b0;
+
+    always @(negedge rst_n) begin
+        held_code = 8'd0;
+        held_ovf = 1'b0;
+        held_udf = 1'b0;
+        reset_seen = 1'b1;
+    end
+
+    // compare every output half a clock after the rising edge
+    always @(negedge clk) begin : monitor
+        logic [7:0] want_code;
+        logic want_ovf, want_udf, want_ref;
+        int last_ref;
+
+        if (ref_tick == RESET_LAST + 1) begin
+            frame_vin = vin;
+            frame_kind = vin_kind;
+            frame_count = expected_count(vin);
+        end
+
+        if (reset_seen) begin
+            check_frame(CHECK_CODE, code === 8'd0, $sformatf("code %h after reset", code));
+            check_frame(CHECK_OVF, ovf === 1'b0, $sformatf("ovf %b after reset", ovf));
+            check_frame(CHECK_UDF, udf === 1'b0, $sformatf("udf %b after reset", udf));
+            check_frame(CHECK_VALID, valid === 1'b0, $sformatf("valid %b after reset", valid));
+            reset_seen = 1'b0;
+        end else if (ref_valid) begin
+            want_code = frame_count < 0 ? 8'd0 : frame_count > 255 ? 8'd255 : frame_count[7:0];
+            want_ovf = frame_count > 255;
+            want_udf = frame_count < 0;
+            check_frame(CHECK_VALID, valid === 1'b1, $sformatf("valid %b at the end of a frame", valid));
+            check_frame(CHECK_CODE, code === want_code,
+                $sformatf("code %0d where %0d was expected at VIN %.6f V", code, want_code, frame_vin));
+            check_frame(CHECK_OVF, ovf === want_ovf,
+                $sformatf("ovf %b where %b was expected at VIN %.6f V", ovf, want_ovf, frame_vin));
+            check_frame(CHECK_UDF, udf === want_udf,
+                $sformatf("udf %b where %b was expected at VIN %.6f V", udf, want_udf, frame_vin));
+            held_code = want_code;
+            held_ovf = want_ovf;
+            held_udf = want_udf;
+            frames_checked++;
+            $display("logic_tb: frame %0d, %0s, VIN %.6f V gave code %0d ovf %b udf %b, expected %0d %b %b",
+                frames_checked, frame_kind, frame_vin, code, ovf, udf, want_code, want_ovf, want_udf);
+        end else begin
+            check_clock(CHECK_VALID, valid === 1'b0, $sformatf("valid %b within a frame", valid));
+            check_clock(CHECK_CODE, code === held_code, $sformatf("code %0d without valid, %0d held", code, held_code));
+            check_clock(CHECK_OVF, ovf === held_ovf, $sformatf("ovf %b without valid, %b held", ovf, held_ovf));
+            check_clock(CHECK_UDF, udf === held_udf, $sformatf("udf %b without valid, %b held", udf, held_udf));
+        end
+
+        // check the phases against the frame clock and the predicted count
+        last_ref = INTEGRATE_LAST + 1 + frame_count;
+        if (last_ref > DEINTEGRATE_LAST) last_ref = DEINTEGRATE_LAST;
+        want_ref = frame_count >= 0 && ref_tick > INTEGRATE_LAST && ref_tick <= last_ref;
+        check_clock(CHECK_PHI_RST, phi_rst === (ref_tick <= RESET_LAST), $sformatf("phi_rst %b", phi_rst));
+        check_clock(CHECK_PHI_MID, phi_mid === (ref_tick > RESET_LAST), $sformatf("phi_mid %b", phi_mid));
+        check_clock(CHECK_PHI_IN, phi_in === (ref_tick > RESET_LAST && ref_tick <= INTEGRATE_LAST),
+            $sformatf("phi_in %b", phi_in));
+        check_clock(CHECK_PHI_REF, phi_ref === want_ref,
+            $sformatf("phi_ref %b where %b was expected for count %0d", phi_ref, want_ref, frame_count));
+    end
+
+    // wait for one clock of the reference frame, at a falling edge
+    task wait_tick(input int tick);
+        do @(negedge clk); while (ref_tick != tick);
+    endtask
+
+    // convert one VIN in the next frame, set during RESET
+    task convert(input real value, input string kind);
+        wait_tick(1);
+        vin = value;
+        vin_kind = kind;
+    endtask
+
+    // pulse rst_n low for three clocks, away from the clock edges
+    task pulse_reset();
+        $display("logic_tb: rst_n low at frame clock %0d", ref_tick);
+        #30 rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        #70 rst_n = 1'b1;
+    endtask
+
+    // drop en for some clocks
+    task pause(input int clocks);
+        #1 en = 1'b0;
+        $display("logic_tb: en low for %0d clocks from frame clock %0d", clocks, ref_tick);
+        repeat (clocks) @(negedge clk);
+        en = 1'b1;
+    endtask
+
+    initial begin : stimulus
+        $timeformat(-9, 1, " ns", 0);
+        for (int k = 0; k < CHECKS; k++) wrong[k] = 1'b0;
+        load_parameters();
+        find_reset_point();
+        slope_ref = (leak_inn + (vrefn - inn_reset) / (r_int + ron_ref)) * PERIOD * 1e-9 / c_int;
+        if (slope_ref >= 0) $fatal(1, "logic_tb: DEINTEGRATE does not ramp down");
+        delay_clocks = r_int_delay / PERIOD;
+        $display("logic_tb: INN at reset %.6f V, run-down %.4f mV a clock, R_int delay %.3f clock",
+            inn_reset, -slope_ref * 1e3, delay_clocks);
+
+        // check the timing that the prediction relies on
+        if (cmp_delay >= PERIOD / 2)
+            fail($sformatf("comparator delay %.3f ns leaves CMP unsettled at the rising edge", cmp_delay));
+        if ($exp(-(RESET_LAST + 1) * PERIOD * 1e-9 / (ron_reset * c_int)) > 0.01 * -slope_ref)
+            fail($sformatf("RESET leaves more than 0.01 clock of 1 V on C_int with %.0f Ohm", ron_reset));
+
+        // reset at power-up
+        #20 rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        #40 rst_n = 1'b1;
+
+        // convert codes across the range
+        for (int k = 0; k < 32; k++) convert(code_input(1 + (k * 97) % 254), "in range");
+        convert(code_input(254), "in range");
+        convert(code_input(255), "top code");
+        convert(code_input(0), "code 0 in range");
+
+        // go under range, then back in range
+        convert(0.9, "under range");
+        convert(code_input(100), "after under range");
+        convert(0.0, "VIN at ground");
+        convert(code_input(3), "after under range");
+        convert(0.0, "VIN at ground");
+        convert(code_input(0), "code 0 after under range");
+
+        // go over range, then back in range
+        convert(1.8, "VIN at 1.8 V");
+        convert(code_input(200), "after over range");
+        convert(input_for(256.0), "just over range");
+        convert(code_input(255), "top code after over range");
+
+        // drop en within INTEGRATE
+        convert(code_input(60), "en low from clock 150");
+        wait_tick(150);
+        pause(10);
+        convert(code_input(61), "after en low");
+
+        // drop en across the end of a frame
+        convert(code_input(200), "en low from clock 450");
+        wait_tick(450);
+        pause(200);
+        convert(code_input(201), "after en low");
+
+        // drop en while valid is high
+        convert(code_input(17), "before en low at clock 0");
+        wait_tick(0);
+        pause(5);
+        convert(code_input(18), "after en low");
+
+        // reset in DEINTEGRATE after an over-range frame
+        convert(1.8, "VIN at 1.8 V");
+        convert(code_input(150), "rst_n low at clock 350");
+        wait_tick(350);
+        pulse_reset();
+        convert(code_input(151), "after rst_n");
+        convert(code_input(5), "in range");
+
+        // reset in INTEGRATE after an under-range frame
+        convert(0.0, "VIN at ground");
+        convert(code_input(90), "rst_n low at clock 100");
+        wait_tick(100);
+        pulse_reset();
+        convert(code_input(91), "after rst_n");
+
+        // let the last frame end
+        wait_tick(1);
+        $display("logic_tb: %0d frames checked", frames_checked);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // stop a bench that hangs
+    initial begin
+        #(PERIOD * (LAST_TICK + 1) * 80);
+        $fatal(1, "logic_tb: no end after 80 frames");
+    end
+
+endmodule
