@@ -1,0 +1,2 @@
+# datasheet test: garbled table
+include = "tests/cases/datasheet_known/config.toml"

@@ -1,0 +1,2 @@
+# datasheet test: garbled values
+include = "tests/cases/datasheet_known/config.toml"

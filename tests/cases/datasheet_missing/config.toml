@@ -1,0 +1,2 @@
+# datasheet test: missing
+include = "tests/cases/datasheet_known/config.toml"

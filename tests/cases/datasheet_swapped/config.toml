@@ -1,0 +1,2 @@
+# datasheet test: swapped
+include = "tests/cases/datasheet_known/config.toml"
