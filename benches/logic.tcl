@@ -85,7 +85,7 @@ proc simulate {image name args} {
     global run
     set log [file join $run $name.log]
     progress "running $name"
-    if {[catch {exec vvp -n $image {*}$args > $log 2>@1}]} {
+    if {[catch {exec timeout 600 vvp -n $image {*}$args > $log 2>@1}]} {
         fail "vvp stopped on $name (see $log)"
     }
     set text [slurp $log]

@@ -25,6 +25,9 @@ if {![string is double -strict $steps_per_code] || $steps_per_code != round($ste
 }
 set steps_per_code [expr {round($steps_per_code)}]
 
+# stop any one simulation after 20 minutes, so that a hung run fails
+set limit 1200
+
 # inline a bench file and its includes
 # The kit's models and every cell come from signoff's header and netlist, so a deck's own
 # includes of analog/ cells are dropped, and oleslope_analog.spice is inlined without its includes.
@@ -48,11 +51,23 @@ proc expand {path {depth 0}} {
             lappend result {*}[expand $target [expr {$depth + 1}]]
         } elseif {[regexp -nocase {^\s*\.end\s*$} $line] || [regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
             continue
+        } elseif {[regexp {^(.*sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(".*)$} $line -> head target tail]} {
+            lappend result "$head[cosim_link [file join $root $target]]$tail"
         } else {
             lappend result [string map [list {$ROOT} $root] $line]
         }
     }
     return $result
+}
+
+# link a d_cosim image into the run folder under a lower-case name
+# ngspice lowers the case of a path in sim_args, and Icarus then finds no file.
+proc cosim_link {target} {
+    global run
+    set name "cosim_[string tolower [file tail $target]]"
+    file delete [file join $run $name]
+    file link -symbolic [file join $run $name] $target
+    return "./$name"
 }
 
 # write a deck from a bench file with parameter overrides
@@ -88,7 +103,8 @@ proc check_log {name} {
     set text [read $handle]
     close $handle
     foreach line [split $text "\n"] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\y} $line] || [regexp -nocase {\yfailed\y} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y} $line] || [regexp -nocase {\yfailed\y} $line]
+            || [regexp {Unable to open input file} $line]} {
             fail "$name: [string trim $line] (see $log)"
         }
     }
@@ -97,9 +113,9 @@ proc check_log {name} {
 
 # run one deck to the end
 proc simulate {name} {
-    global run
+    global run limit
     progress "running $name"
-    if {[catch {exec sh -c "cd '$run' && ngspice -b $name.sp > $name.log 2>&1"}]} {
+    if {[catch {exec sh -c "cd '$run' && timeout $limit ngspice -b $name.sp > $name.log 2>&1"}]} {
         fail "ngspice stopped on $name (see [file join $run $name.log])"
     }
     return [check_log $name]
@@ -131,7 +147,7 @@ set conversions [dict create mid 0.5 above [expr {0.5 + 0.4/256.0}]]
 if {$parameters_only} { set conversions {} }
 dict for {point vin_fs} $conversions {
     write_deck [file join $benches conversion.sp] conversion_$point [dict create vin_fs $vin_fs]
-    exec sh -c "cd '$run' && { ngspice -b conversion_$point.sp > conversion_$point.log 2>&1; echo \$? > conversion_$point.status; }" &
+    exec sh -c "cd '$run' && { timeout $limit ngspice -b conversion_$point.sp > conversion_$point.log 2>&1; echo \$? > conversion_$point.status; }" &
 }
 if {!$parameters_only} { progress "transistor conversions started" }
 
@@ -160,11 +176,11 @@ if {$parameters_only} {
 
 # convert a list of VIN with the model
 proc model_sweep {name inputs} {
-    global run vvp
+    global run vvp limit
     set handle [open [file join $run $name.vin] w]
     foreach vin $inputs { puts $handle [format %.9f $vin] }
     close $handle
-    if {[catch {exec vvp -n $vvp +model_params=[file join $run model.params] +vin_list=[file join $run $name.vin] \
+    if {[catch {exec timeout $limit vvp -n $vvp +model_params=[file join $run model.params] +vin_list=[file join $run $name.vin] \
             +transfer=[file join $run $name.txt] > [file join $run $name.vvp.log] 2>@1}]} {
         fail "model run $name stopped (see [file join $run $name.vvp.log])"
     }

@@ -170,6 +170,8 @@ def near(first, second):
 
 def describe_source(figure, cells, netlists, config):
     bench = figure.split(".")[0]
+    if bench == "model" and "agreement" in figure and cells:
+        return f"model against transistors ({describe_source('transistors', cells, netlists, config)})"
     if bench in FIGURE_SOURCES:
         return FIGURE_SOURCES[bench]
     if cells:
@@ -637,8 +639,9 @@ def render(runs, facts, plots):
     text.append(section("Ports"))
     text.append(list_table(["Port", "Direction", "Description"], [
         ["VDD, VSS", "supply", f"{min(vdd):g} to {max(vdd):g} V, shared with the logic"],
-        ["VIN", "in", f"VCM to VCM + {span:g} V. The testbenches drive it through {deck['rvin'] / 1e3:g} kOhm, which "
-                      f"adds to the integrating resistor during INTEGRATE only, so keep your source impedance low."],
+        ["VIN", "in", f"VCM to VCM + {span:g} V. The source resistance adds to the integrating resistor during "
+                      f"INTEGRATE only, so keep it below 5 kOhm (0.2 LSB of gain error at code 192) and buffer a source "
+                      f"above that. The testbenches drive it through {deck['rvin'] / 1e3:g} kOhm."],
         ["VCM", "in", f"{deck['vcm']:g} V common-mode reference"],
         ["VREFN", "in", f"{deck['vrefn']:g} V reference, sinks the de-integration current"],
         ["clk", "in", f"{clock_mhz:g} MHz, {100 * deck['duty']:.0f}% duty"],
