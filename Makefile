@@ -77,12 +77,14 @@ flow:
 	tclsh benches/flow.tcl build/flow
 
 # Write the datasheet from the last run of `make test`, with plots from simulations of its own
+# ORIGIN names where that run was made, for the datasheet's header.
+ORIGIN ?=
 datasheet: build build/venv/matplotlib.stamp
 	$(SIGNOFF) sim sweeps/plots.toml plot_crossing --corner tt --samples 0 --at ripple_mv=0,50 -j $(JOBS) \
 	    --out build/plots/plot_crossing
 	$(SIGNOFF) sim sweeps/plots.toml plot_loop --corner tt --samples 0 --out build/plots/plot_loop
 	$(SIGNOFF) sim sweeps/plots.toml plot_startup --corner tt --samples 0 --out build/plots/plot_startup
-	build/venv/bin/python doc/datasheet.py
+	build/venv/bin/python doc/datasheet.py --origin "$(ORIGIN)"
 
 # Install matplotlib for the datasheet's plots
 build/venv/matplotlib.stamp:

@@ -21,7 +21,7 @@ The comparator's reference input is the summing node INN, not VCM. A supply edge
 
 ## Results
 
-Every figure below comes from `make test`, which runs `signoff run` on signoff/oleslope.toml and on signoff/oleslope_core.toml, as CI does on every landing. The core (reference and OTA) is drawn, and every row that simulates it runs its extraction from Magic, with capacitance only. The comparator, switches and RC are simulated from their schematics, with junction areas and estimated wire loads. The Source column says which. The real-number model is not built. The last run of signoff/oleslope.toml ended `SIGNOFF OPEN`: every binding row on transistors is met, and the model, logic and flow rows stand open in `signoff/pending`. The run of signoff/oleslope_core.toml ended `SIGNOFF PASS`.
+Every figure below comes from `make test`, which runs `signoff run` on signoff/oleslope.toml and on signoff/oleslope_core.toml, as CI does on every landing. The core (reference and OTA) is drawn, and every row that simulates it runs its extraction from Magic, with capacitance only. The comparator, switches and RC are simulated from their schematics, with junction areas and estimated wire loads. The real-number model takes its parameters from block runs at the same corner, and the sequencer is checked in Icarus and taken through OpenROAD. The Source column says which. The last run, CI's run of commit e50ba3e on a clean clone, ended `SIGNOFF PASS` on signoff/oleslope.toml, with every row met and all four planted faults caught, and `SIGNOFF PASS` on signoff/oleslope_core.toml. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its worst figure, corner and source, generated from that run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -35,9 +35,14 @@ Every figure below comes from `make test`, which runs `signoff run` on signoff/o
 | ota_gain | at least 60 dB | 70.6 to 77.5 dB over OUT of 0.35 to 1.1 V (worst at ff_hot, 0.35 V) | each corner | extracted core, schematic comparator load |
 | ota_phase_margin | at least 55 deg | 61.5 to 76.9 deg, integrate and reset loops (worst at ff_hot) | each corner | extracted core, schematic loads |
 | supply_current | at most 200 uA | 72.5 uA (55.6 uA at ss_cold, 105.2 uA at ff_hot, not judged) | tt, mid-scale | extracted core, schematic blocks |
-| inl, inl_stretch, model_agreement | 1 LSB, 0.5 LSB, 1 LSB | not measured, the model is not built | | |
-| logic_bench, logic_reset | 0 | not measured, the logic testbench is not built | | |
-| flow_routing, flow_setup, flow_hold | 0, 0 ns, 0 ns | not measured, the flow script is not built | | |
+| inl | at most 1 LSB | 0 to 0.06 LSB over every code, 16 VIN steps a code, so the sweep resolves 1/16 LSB | each corner | model |
+| inl_stretch | at most 0.5 LSB | same | each corner | model |
+| model_agreement | within 1 LSB | 0 LSB, model and transistors both 128 at mid-scale | each corner | model against extracted core, schematic blocks |
+| logic_bench | 0 failures | 0 over 54 frames (codes, 0 and 255, both flags, `en` and `rst_n` mid-frame) | tt | RTL in Icarus, with the model |
+| logic_reset | 0 unknown outputs | 0 | tt | RTL in Icarus |
+| flow_routing | 0 violations | 0 | slow and fast Liberty | routed sequencer (OpenROAD) |
+| flow_setup | at least 0 ns | 62.86 ns (slow corner, through `cmp`) | slow and fast, 5% derate | same |
+| flow_hold | at least 0 ns | 0.29 ns (fast corner) | slow and fast, 5% derate | same |
 
 The core's own configuration judges the drawn core alone:
 
@@ -66,6 +71,7 @@ The project adds rows of its own from its design reviews:
 | comparator_step_error | at most 0.5 mV | 0 mV | each corner | same |
 | comparator_kickback | at most 2 fC | at most 1.3e-4 fC | each corner | same |
 | comparator_delay | at most 60 ns | 0.61 to 1.38 ns at 0.5 mV of overdrive | each corner | same |
+| model_agreement_above_mid | 0 LSB | 0 LSB, both 129 at tt and ss_cold and both 128 at ff_hot, with VIN 0.4 LSB above mid-scale | each corner | model against extracted core, schematic blocks |
 
 The ripple bench also prints the ripple's own share of OUT less INN at the first strobe after a ripple edge next to the crossing. With the extracted core it is at most 0.065 mV, and 0.32 mV where the edge ends 5 ns before the strobe, against 0.75 mV in the plan's budget. With the core's schematic, which has no wire loads of its own now, it is at most 0.047 mV, and 0.33 mV where the edge ends 5 ns before the strobe (`signoff sim signoff/oleslope.toml ripple --schematic`).
 
@@ -86,6 +92,28 @@ The core is drawn by one Tcl script for Magic, layout/oleslope_core.tcl, which `
 
 The schematic lists every drawn finger as its own device, because the PDK's models are binned by finger width (see the design note on core finger binning). A planted fault in tests/faults takes one drain of the cross-quad to the wrong bus, and LVS catches it.
 
+## Real-number model
+
+model/oleslope_analog_model.sv models the analog part between the sequencer's switch phases and CMP, and model/oleslope_model.sv joins it to rtl/oleslope_seq.sv, so the model and the transistors run one sequencer. Between clock edges the voltage on C_int moves by the current through R_int and the closed input switch, (VIN - INN) / (R_int + Ron(S_in, VIN)) in INTEGRATE and (VREFN - INN) / (R_int + Ron(S_ref)) in DEINTEGRATE, plus the leakage into INN. INN follows OUT through the OTA's static transfer, so the OTA's offset and its finite gain over OUT both act on the current, and OUT stays at the table's end where the OTA runs out of swing. RESET discharges C_int through S_rst1 and S_rst2 and leaves its measured step as it ends. R_int's current follows each switch change late by its own delay. The comparator compares OUT with INN on the falling edge against its threshold on the de-integration ramp and answers after its delay.
+
+The model bench (`model`) takes every parameter from block runs at the corner of the row, with the cells that signoff gives it, and then runs the model over every code and two transistor conversions. R_int is scaled by the body coefficients of res_xhigh_po (tc1 = -1.47e-3 - 5e-7 rs per kelvin, tc2 = 2.7e-6, tnom 25 C), which ngspice drops. Its parameters in CI's run of commit e50ba3e were:
+
+| Parameter | tt | ss_cold | ff_hot | Block run |
+|---|---|---|---|---|
+| R_int at the corner's temperature | 4.544 MOhm | 6.206 MOhm (x 1.182) | 3.086 MOhm (x 0.795) | oleslope_rc at 0.5 V, body coefficients applied |
+| C_int | 20.00 pF | 22.39 pF | 17.73 pF | oleslope_rc, 10 kHz |
+| R_int delay behind a step at X | 13.9 ns | 22.6 ns | 7.6 ns | oleslope_rc, X stepped from 1.25 V to 0.5 V |
+| Least OTA gain over OUT of 0.35 to 1.1 V | 75.1 dB | 74.9 dB | 70.7 dB | core in a follower loop, OUT swept from 0.02 to 1.78 V, comparator load |
+| OTA offset (INN less INP) where RESET leaves OUT | +0.003 mV | -0.163 mV | +0.234 mV | same |
+| Leakage into INN | 0.20 pA | 0.38 pA | 8.59 pA | open S_rst1 with M at VCM |
+| Voltage left on C_int as RESET ends | 0.075 mV | 0.025 mV | 0.146 mV | whole analog part, VIN on VCM, two clocks after RESET |
+| Comparator threshold on the de-integration ramp | +0.094 mV | +0.062 mV | +0.147 mV | bisection on a ramp of the corner's slope after low decisions, bias from the core |
+| Comparator delay at that threshold | 0.97 ns | 1.52 ns | 0.87 ns | same |
+
+The sequencer's own bench (`logic`, tests/logic/) converts 54 frames around the same model at tt, codes across the range, 0 and 255, both out-of-range inputs, `en` dropped and raised and `rst_n` asserted in the middle of a frame. It checks every code, flag, `valid` pulse and switch phase against the count that the model's parameters predict from the charge balance, with each input at the centre of its code. The reset test holds `rst_n` low for four clocks, releases it, and counts the output bits that are X or Z at every clock edge from then on, over seven frames with a second reset in the middle of one and CMP driven by the test to reach both flags and every code bit. Both run in Icarus 13.
+
+The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd by flow/config.mk and flow/oleslope_seq.sdc (`flow` bench, or `make flow` into build/flow). The SDC sets the 4 MHz clock and a 5% derate, takes `cmp` 125 to 185 ns after the rising edge (the comparator's latch changes after the falling edge, within its 60 ns decision budget), and constrains every output. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, and a hook at its end writes each corner's worst slack, which the bench reads beside the detailed router's violation report. The routed block holds 221 cells on about 71 um by 71 um.
+
 ## Runs outside CI
 
 Runs outside CI are recorded here with the command that made them.
@@ -99,6 +127,18 @@ Runs outside CI are recorded here with the command that made them.
 | VIN = 0 V | ss_cold | 0 with `udf` | 128 |
 
 `make ripple-sweep` runs the ripple bench at every 62.5 ns of the 1 us ripple period, at tt, ss_cold and ff_hot, at mid-scale and with VIN 0.4 LSB below it. Its last run was made before the core was drawn, on the core's schematic with its estimated wire loads: all 96 runs read a code shift of 0 LSB, and the ripple's own share of OUT less INN at the strobe lay between -0.14 and +0.10 mV. It has not been run on the extracted core.
+
+`make linearity` runs the model bench at tt, ss_cold and ff_hot with 32 VIN steps a code, so each code transition is found to 1/32 LSB, and copies each corner's transfer and per-code table to build/linearity/CORNER/. End-point fit over every code:
+
+| Corner | INL | DNL | Missing codes |
+|---|---|---|---|
+| tt | 0.026 LSB | 0.031 LSB | 0 |
+| ss_cold | 0.031 LSB | 0.031 LSB | 0 |
+| ff_hot | 0.023 LSB | 0.031 LSB | 0 |
+
+Every figure lies at the sweep's resolution, so the model's INL is below 0.03 LSB. A dual-slope converter cancels R, C, the clock and a fixed offset, and what is left in the model (the OTA's gain over OUT, S_in's resistance over VIN) moves the code by a few thousandths of an LSB. The same bench with C_int of two MIM squares instead of four, the planted fault cint_two_squares, drives OUT into the OTA's lower rail at ff_hot, never reaches code 255, and gives an INL of 10.6 LSB.
+
+`make datasheet` writes doc/datasheet.rst and its plots from the last `make test` and from simulations of its own (sweeps/plots.toml), with matplotlib installed into build/venv from the package registry.
 
 `make crossings` runs each block's shortest bench and one mid-scale conversion at the crossings of the specification's ranges (ss and ff at the other temperature end, ff at low supply, tt with high and with low passives), and `make mismatch-split` measures the OTA's and the comparator's offsets over the 30 fixed-seed samples. Their figures and conclusions are in the design notes on crossing corners and on the offset split. Every row holds at every crossing.
 
@@ -142,11 +182,11 @@ The count is the number of DEINTEGRATE strobes that still find OUT below INN. Th
 
 ## Simulation cost
 
-One mid-scale conversion frame at tt costs 65 s of one core with the extracted core, within the plan's 90 s (the conversion bench's deck from `make test`, rerun alone with `.option acct` under `/usr/bin/time`). Three quarters of it (48 s of 66 s of analysis) goes to evaluating the transistor models. The frame takes 48,500 accepted time points, 91 a clock, with 11,300 more rejected and 3.6 Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step). On a clean clone with an empty HOME, `.ci/run` took 812 s of wall time on 8 cores, against the plan's 30 minutes. The spec check of signoff/oleslope.toml ran the rows' 94 simulations (40 conversions, 24 two-frame ripple runs and 30 short block runs) in 789 s, and signoff/oleslope_core.toml took seconds.
+One mid-scale conversion frame at tt costs 65 s of one core with the extracted core, within the plan's 90 s (the conversion bench's deck from `make test`, rerun alone with `.option acct` under `/usr/bin/time`). Three quarters of it (48 s of 66 s of analysis) goes to evaluating the transistor models. The frame takes 48,500 accepted time points, 91 a clock, with 11,300 more rejected and 3.6 Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step). On a clean clone of commit e50ba3e with an empty HOME, `.ci/run` took 1247 s of wall time on 8 cores, against the plan's 30 minutes. The spec check of signoff/oleslope.toml took 976 s, with the model bench's block runs, 4096-frame sweep and two transistor conversions at each corner beside the earlier 94 simulations, and its four planted faults 257 s. Run alone under `signoff sim`, the flow bench takes about 90 s on 2 cores and the logic bench about 95 s, almost all of it the block runs for the model's parameters. signoff/oleslope_core.toml took seconds.
 
 ## Tools
 
-The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, Magic with the sky130A PDK under `PDK_ROOT` (default /opt/pdk), netgen and KLayout (which `signoff` runs for LVS and DRC), GNU make and Tcl. KLayout also draws the layout picture. `signoff` judges every row of the specification, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints.
+The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, Magic with the sky130A PDK under `PDK_ROOT` (default /opt/pdk), netgen and KLayout (which `signoff` runs for LVS and DRC), Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), Python 3.11 or later, GNU make and Tcl. KLayout also draws the layout picture, and `make datasheet` installs matplotlib into build/venv. `signoff` judges every row of the specification, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands on the list of open items in `signoff/pending`, which CI prints.
 
 On a fresh machine of the project's kind, two commands do the whole set-up:
 
@@ -162,10 +202,13 @@ On a fresh machine of the project's kind, two commands do the whole set-up:
 | `analog/` | one SPICE subcircuit a block: bias, OTA, core, comparator, switch, RC, and the unlisted top level `oleslope_analog` |
 | `layout/` | the core's Magic script and the script of its picture |
 | `rtl/oleslope_seq.sv` | sequencer and counter |
+| `model/` | real-number model of the analog part, and the converter model that joins it to the sequencer |
+| `flow/` | OpenROAD flow configuration and constraints of the sequencer |
 | `sim/oleslope_seq_cosim.sv` | d_cosim wrapper with one input vector and one output vector |
-| `benches/` | ngspice testbenches, with their measures in `.inc` files |
+| `benches/` | ngspice testbenches, with their measures in `.inc` files, and the model, logic and flow benches in Tcl |
 | `signoff/` | the configurations, the locked limits and the open items |
-| `sweeps/` | configurations and decks of the runs outside CI (crossings, offset split) |
-| `tests/cases/` | known-answer tests of the benches' measures |
+| `sweeps/` | configurations and decks of the runs outside CI (crossings, offset split, datasheet plots) |
+| `tests/cases/` | known-answer tests of the benches' measures and scripts |
+| `tests/logic/` | the sequencer's self-checking bench around the model, and its reset test |
 | `tests/faults/` | planted faults |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet and its generator, design review, design notes and the plots |
