@@ -15,6 +15,9 @@ module oleslope_analog_model (
 
     localparam int TABLE_SIZE = 512;
 
+    // phi_mid only holds M at VCM, which the leakage figure already assumes, so no
+    // equation below reads it.
+
     // parameters from the block simulations at one corner
     real r_int;                    // R_int at the corner's temperature (Ohm)
     real c_int;                    // C_int (F)

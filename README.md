@@ -128,7 +128,7 @@ Runs outside CI are recorded here with the command that made them.
 
 `make ripple-sweep` runs the ripple bench at every 62.5 ns of the 1 us ripple period, at tt, ss_cold and ff_hot, at mid-scale and with VIN 0.4 LSB below it. Its last run was made before the core was drawn, on the core's schematic with its estimated wire loads: all 96 runs read a code shift of 0 LSB, and the ripple's own share of OUT less INN at the strobe lay between -0.14 and +0.10 mV. It has not been run on the extracted core.
 
-`make linearity` runs the model bench at tt, ss_cold and ff_hot with 32 VIN steps a code, so each code transition is found to 1/32 LSB, and copies each corner's transfer and per-code table to build/linearity/CORNER/. End-point fit over every code:
+`make linearity` runs the model bench at tt, ss_cold and ff_hot with 32 VIN steps a code, so each code transition is found to 1/32 LSB, and copies each corner's transfer and per-code table to build/linearity/CORNER/. Its run on commit e50ba3e gave, with an end-point fit over every code:
 
 | Corner | INL | DNL | Missing codes |
 |---|---|---|---|
@@ -136,7 +136,7 @@ Runs outside CI are recorded here with the command that made them.
 | ss_cold | 0.031 LSB | 0.031 LSB | 0 |
 | ff_hot | 0.023 LSB | 0.031 LSB | 0 |
 
-Every figure lies at the sweep's resolution, so the model's INL is below 0.03 LSB. A dual-slope converter cancels R, C, the clock and a fixed offset, and what is left in the model (the OTA's gain over OUT, S_in's resistance over VIN) moves the code by a few thousandths of an LSB. The same bench with C_int of two MIM squares instead of four, the planted fault cint_two_squares, drives OUT into the OTA's lower rail at ff_hot, never reaches code 255, and gives an INL of 10.6 LSB.
+Every figure lies within the sweep's resolution of 1/32 LSB (0.031 LSB), so the model's INL and DNL are below what the sweep can show. A dual-slope converter cancels R, C, the clock and a fixed offset, and what is left in the model (the OTA's gain over OUT, S_in's resistance over VIN) moves the code by a few thousandths of an LSB. The same bench with C_int of two MIM squares instead of four, the planted fault cint_two_squares, drives OUT into the OTA's lower rail at ff_hot, never reaches code 255, and gives an INL of 10.6 LSB there in CI's fault run (0.036 and 0.050 LSB at the other two corners, where OUT keeps its swing).
 
 `make datasheet` writes doc/datasheet.rst and its plots from the last `make test` and from simulations of its own (sweeps/plots.toml), with matplotlib installed into build/venv from the package registry.
 
