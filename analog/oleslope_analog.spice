@@ -4,7 +4,7 @@
 .include oleslope_switch.spice
 .include oleslope_rc.spice
 
-.subckt oleslope_analog VDD VSS VIN VCM VREFN CLK PHI_RST PHI_MID PHI_IN PHI_REF CMP
+.subckt oleslope_analog VDD VSS VIN VCM VREFN CLK PHI_RST PHI_MID PHI_IN PHI_REF PHI_CZ PHI_STB PHI_CHOP CMP
 
 * input switches
 * S_in runs on its PMOS alone at ss_cold, so it takes two units to match S_ref
@@ -20,10 +20,10 @@ XS_mid1  VDD VSS M   VCM PHI_MID oleslope_switch
 
 * integrator
 XRC   VSS X INN OUT oleslope_rc
-XCORE VDD VSS VCM INN OUT IBCMP oleslope_core
+XCORE VDD VSS VCM INN OUT IBCMP PHI_CHOP oleslope_core
 
 * comparator, reference input on the summing node
-XCMP VDD VSS OUT INN CLK IBCMP CMP oleslope_comparator
+XCMP VDD VSS OUT INN CLK IBCMP PHI_CZ PHI_STB CMP oleslope_comparator
 
 * wire loads
 Cw_m M VSS 10f

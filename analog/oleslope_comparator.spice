@@ -1,5 +1,5 @@
 * oleslope clocked comparator
-.subckt oleslope_comparator VDD VSS INP INN CLK IBIAS OUT
+.subckt oleslope_comparator VDD VSS INP INN CLK IBIAS CZ STB OUT
 
 * bias input
 XMB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58

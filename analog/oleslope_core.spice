@@ -1,7 +1,7 @@
 * oleslope integrator core
-.subckt oleslope_core VDD VSS INP INN OUT IBCMP
+.subckt oleslope_core VDD VSS INP INN OUT IBCMP CHOP
 
 * reference and OTA
 XBIAS VDD VSS IBCMP NBIAS oleslope_bias
-XOTA VDD VSS INP INN OUT NBIAS oleslope_ota
+XOTA VDD VSS INP INN OUT NBIAS CHOP oleslope_ota
 .ends oleslope_core

@@ -1,5 +1,5 @@
 * oleslope two-stage Miller OTA
-.subckt oleslope_ota VDD VSS INP INN OUT NBIAS
+.subckt oleslope_ota VDD VSS INP INN OUT NBIAS CHOP
 
 * input pair
 * 40 um2 a side, near weak inversion, keeps about 100 fF on INN at the

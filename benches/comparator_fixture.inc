@@ -16,7 +16,7 @@ Vsup VDD VDDS 0
 * bias from the core's IBCMP, the core following VCM as in the converter
 Vcore_cm CORE_CM 0 1.0
 Rcore_cm CORE_CM CORE_INP 1k
-Xcore VDDS 0 CORE_INP CORE_OUT CORE_OUT IBIAS oleslope_core
+Xcore VDDS 0 CORE_INP CORE_OUT CORE_OUT IBIAS 0 oleslope_core
 
 * clock falls at 125 ns, then every 250 ns
 Vclk CK 0 PULSE({vdd} 0 125n 1n 1n 124n 250n)
@@ -28,6 +28,6 @@ Vkick INNS INN 0
 Vdiff INP INNS PWL(0 {od-0.65*main} 250n {od-0.65*main} 251n {od+od_main*main}
 + 500n {od+od_main*main} 501n {od-od_main*main} 750n {od-od_main*main} 751n {od}) AC {ac_inp-1}
 
-Xdut VDD 0 INP INN CLK IBIAS OUT oleslope_comparator
+Xdut VDD 0 INP INN CLK IBIAS 0 VDD OUT oleslope_comparator
 Cgate OUT 0 5f
 

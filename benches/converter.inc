@@ -6,4 +6,4 @@ Rvrefn vrefn_source vrefn 1k
 
 .include sequencer.inc
 
-Xadc vdd 0 vin vcm vrefn clk phi_rst phi_mid phi_in phi_ref cmp oleslope_analog
+Xadc vdd 0 vin vcm vrefn clk phi_rst phi_mid phi_in phi_ref phi_cz phi_stb phi_chop cmp oleslope_analog

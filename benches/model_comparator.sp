@@ -13,7 +13,7 @@ Vdd VDD 0 {vdd}
 * bias from the core's IBCMP, the core following VCM as in the converter
 Vcore_cm CORE_CM 0 1.0
 Rcore_cm CORE_CM CORE_INP 1k
-Xcore VDD 0 CORE_INP CORE_OUT CORE_OUT IBIAS oleslope_core
+Xcore VDD 0 CORE_INP CORE_OUT CORE_OUT IBIAS 0 oleslope_core
 
 * clock falls at 125 ns, then every 250 ns
 Vclk CK 0 PULSE({vdd} 0 125n 1n 1n 124n 250n)
@@ -25,7 +25,7 @@ Vinn INN 0 1.0
 Vslope SLOPE 0 {ramp_v_per_s}
 Vdiff INP INN PWL(0 {-ramp_v_per_s*crossing} 1.25u {ramp_v_per_s*(1.25u - crossing)})
 
-Xdut VDD 0 INP INN CLK IBIAS CMP oleslope_comparator
+Xdut VDD 0 INP INN CLK IBIAS 0 VDD CMP oleslope_comparator
 Cgate CMP 0 5f
 
 .control

@@ -13,8 +13,8 @@ Vdd VDD 0 {vdd}
 * OTA holds INN within its offset of VCM. The comparator loads OUT.
 Vcm CM 0 1.0
 Rcm CM INP 1k
-Xcore VDD 0 INP INN OUT IB oleslope_core
-Xcmp VDD 0 OUT INN VDD IB CMP oleslope_comparator
+Xcore VDD 0 INP INN OUT IB 0 oleslope_core
+Xcmp VDD 0 OUT INN VDD IB 0 0 CMP oleslope_comparator
 Vshift INN OUT 0
 
 .control

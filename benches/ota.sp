@@ -15,8 +15,8 @@ VDD VDD 0 {vdd}
 .subckt gaincell VDD OUT level=0.6
 VCM CM 0 1.0
 RCM CM INP 1k
-XCORE VDD 0 INP INN OUT IB oleslope_core
-XCMP VDD 0 OUT INN VDD IB CMP oleslope_comparator
+XCORE VDD 0 INP INN OUT IB 0 oleslope_core
+XCMP VDD 0 OUT INN VDD IB 0 0 CMP oleslope_comparator
 VSHIFT FB OUT {1.0-level}
 LFB FB INN 1e9
 CAC INN DRIVE 1
@@ -35,8 +35,8 @@ VINI VINI 0 1.25
 RINI VINI VINI_N 1k
 VREFI VREFI 0 0.5
 RREFI VREFI VREFI_N 1k
-XCI VDD 0 VCMI_N INNI OUTI IBI oleslope_core
-XCMPI VDD 0 OUTI SUMI VDD IBI CMPI oleslope_comparator
+XCI VDD 0 VCMI_N INNI OUTI IBI 0 oleslope_core
+XCMPI VDD 0 OUTI SUMI VDD IBI 0 0 CMPI oleslope_comparator
 XRCI 0 XI SUMI OUTI oleslope_rc
 XSINI VDD 0 VINI_N XI VDD oleslope_switch
 XSREFI VDD 0 VREFI_N XI 0 oleslope_switch
@@ -54,8 +54,8 @@ VINR VINR 0 1.25
 RINR VINR VINR_N 1k
 VREFR VREFR 0 0.5
 RREFR VREFR VREFR_N 1k
-XCR VDD 0 VCMR_N INNR OUTR IBR oleslope_core
-XCMPR VDD 0 OUTR SUMR VDD IBR CMPR oleslope_comparator
+XCR VDD 0 VCMR_N INNR OUTR IBR 0 oleslope_core
+XCMPR VDD 0 OUTR SUMR VDD IBR 0 0 CMPR oleslope_comparator
 XRCR 0 XR SUMR OUTR oleslope_rc
 XSINR VDD 0 VINR_N XR 0 oleslope_switch
 XSREFR VDD 0 VREFR_N XR 0 oleslope_switch

@@ -9,10 +9,11 @@ Ven en 0 {vdd}
 * sequencer through d_cosim, bridges as the logic boundary
 Aadc [clk rst_n en cmp] [d_clk d_rst_n d_en d_cmp] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
-Aseq [d_clk d_rst_n d_en d_cmp] [d_phi_rst d_phi_mid d_phi_in d_phi_ref d_valid d_ovf d_udf
-+ d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sequencer
+Aseq [d_clk d_rst_n d_en d_cmp] [d_phi_rst d_phi_mid d_phi_in d_phi_ref d_phi_cz d_phi_stb d_phi_chop
++ d_valid d_ovf d_udf d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"] delay=300p
-Adrive [d_phi_rst d_phi_mid d_phi_in d_phi_ref] [phi_rst phi_mid phi_in phi_ref] logic_out
+Adrive [d_phi_rst d_phi_mid d_phi_in d_phi_ref d_phi_cz d_phi_stb d_phi_chop]
++ [phi_rst phi_mid phi_in phi_ref phi_cz phi_stb phi_chop] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
 * result bits as 0 or 1 V for the measures

@@ -745,6 +745,9 @@ proc draw_core {} {
     rect metal3 [expr {$left + 0.6}] 0 [expr {$left + 1.4}] $ib_y
     pin IBCMP metal3 [expr {$left + 0.6}] 0 [expr {$left + 1.4}] 0.8
 
+    # bring PHI_CHOP in at the bottom edge of the channel
+    pin CHOP metal3 [expr {$left + 2.6}] 0 [expr {$left + 3.4}] 0.8
+
     # label the OTA's signal pins in the top cell
     foreach port {INP INN OUT} {
         lassign [dict get $ota_pins $port] x1 y1 x2 y2

@@ -10,6 +10,9 @@ module oleslope_seq (
     output logic       phi_mid,
     output logic       phi_in,
     output logic       phi_ref,
+    output logic       phi_cz,
+    output logic       phi_stb,
+    output logic       phi_chop,
     output logic [7:0] code,
     output logic       valid,
     output logic       ovf,
@@ -17,6 +20,7 @@ module oleslope_seq (
 );
 
     localparam logic [9:0] LAST_TICK   = 10'd532;
+    localparam logic [9:0] ZERO_LAST   = 10'd18;
     localparam logic [9:0] RESET_LAST  = 10'd19;
     localparam logic [9:0] INTEG_LAST  = 10'd275;
     localparam logic [9:0] DEINT_LAST  = 10'd531;
@@ -29,17 +33,23 @@ module oleslope_seq (
         logic       phi_mid;
         logic       phi_in;
         logic       phi_ref;
+        logic       phi_cz;
+        logic       phi_stb;
+        logic       phi_chop;
     } frame_t;
 
-    // tick, count, under, then phi_rst, phi_mid, phi_in, phi_ref
-    localparam frame_t FRAME_START = {10'd0, 9'd0, 1'b0, 4'b1000};
+    // tick, count, under, then phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop
+    localparam frame_t FRAME_START = {10'd0, 9'd0, 1'b0, 7'b1000100};
 
     frame_t frame;
 
-    assign phi_rst = frame.phi_rst;
-    assign phi_mid = frame.phi_mid;
-    assign phi_in  = frame.phi_in;
-    assign phi_ref = frame.phi_ref;
+    assign phi_rst  = frame.phi_rst;
+    assign phi_mid  = frame.phi_mid;
+    assign phi_in   = frame.phi_in;
+    assign phi_ref  = frame.phi_ref;
+    assign phi_cz   = frame.phi_cz;
+    assign phi_stb  = frame.phi_stb;
+    assign phi_chop = frame.phi_chop;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -55,12 +65,24 @@ module oleslope_seq (
             frame.tick <= (frame.tick == LAST_TICK) ? '0 : frame.tick + 10'd1;
             valid      <= 1'b0;
 
+            // end the comparator's zeroing one clock before RESET ends
+            if (frame.tick == ZERO_LAST) frame.phi_cz <= 1'b0;
+
             // end RESET
             if (frame.tick == RESET_LAST) begin
                 frame.phi_rst <= 1'b0;
                 frame.phi_mid <= 1'b1;
                 frame.phi_in  <= 1'b1;
             end
+
+            // strobe from the last strobe of INTEGRATE to the end of DEINTEGRATE
+            if (frame.tick == INTEG_LAST - 10'd1) frame.phi_stb <= 1'b1;
+            if (frame.tick == DEINT_LAST) frame.phi_stb <= 1'b0;
+
+            // flip the chopper every 8 clocks of INTEGRATE and DEINTEGRATE
+            // INTEGRATE starts at clock 20, so the flips fall on clocks 28, 36 and on to 524.
+            if (frame.tick > RESET_LAST && frame.tick < DEINT_LAST && frame.tick[2:0] == RESET_LAST[2:0])
+                frame.phi_chop <= !frame.phi_chop;
 
             // end INTEGRATE on the last strobe of INTEGRATE
             // A trip already there means VIN lies below VCM, so DEINTEGRATE is skipped.
@@ -88,9 +110,11 @@ module oleslope_seq (
                 valid         <= 1'b1;
                 frame.count   <= '0;
                 frame.under   <= 1'b0;
-                frame.phi_rst <= 1'b1;
-                frame.phi_mid <= 1'b0;
-                frame.phi_ref <= 1'b0;
+                frame.phi_rst  <= 1'b1;
+                frame.phi_mid  <= 1'b0;
+                frame.phi_ref  <= 1'b0;
+                frame.phi_cz   <= 1'b1;
+                frame.phi_chop <= 1'b0;
             end
         end
     end

@@ -11,7 +11,7 @@ comparator measures on a behavioural stand-in
 * expect step_error_mv 0.25 0.07
 
 * stand-in with a 0.3 mV offset that moves 10 mV/V as VDD rises and 4 mV/V as it falls
-.subckt oleslope_comparator VDD VSS INP INN CLK IBIAS OUT
+.subckt oleslope_comparator VDD VSS INP INN CLK IBIAS CZ STB OUT
 Rbias IBIAS VSS 250k
 Rload VDD VSS 75k
 Cground INN VSS 50f

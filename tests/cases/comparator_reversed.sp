@@ -12,7 +12,7 @@ comparator measures on a stand-in whose larger kick and step error come first
 
 * stand-in with a 0.3 mV offset that moves 4 mV/V as VDD rises and 10 mV/V as it falls,
 * and couples the inverse of OUT into INN
-.subckt oleslope_comparator VDD VSS INP INN CLK IBIAS OUT
+.subckt oleslope_comparator VDD VSS INP INN CLK IBIAS CZ STB OUT
 Rbias IBIAS VSS 250k
 Rload VDD VSS 75k
 Cground INN VSS 50f

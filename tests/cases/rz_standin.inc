@@ -13,7 +13,7 @@ Rsecond OUT mid 10meg
 Cload OUT 0 1p
 Xbranch d2 cz OUT miller_branch
 .ends
-.subckt oleslope_core VDD VSS INP INN OUT IBCMP
+.subckt oleslope_core VDD VSS INP INN OUT IBCMP CHOP
 xota INP INN OUT oleslope_ota
 Rbias VDD IBCMP 100k
 .ends
