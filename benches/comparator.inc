@@ -3,22 +3,23 @@
 set num_threads=1
 save v(out) v(clk) v(vdd) i(vsup) i(vkick)
 
-* The latch settles in under a nanosecond, so the step is capped at 50 ps; with the
-* default step, integration error alone flips decisions at 2 mV.
+* The latch settles in under a nanosecond, so the step is capped at 0.2 ns. With the
+* default step, integration error alone decides a strobe. Since the preamplifier puts
+* a gain of about 1000 ahead of the latch, 0.2 ns finds the same thresholds as 50 ps.
 echo "running decisions, kickback, hold and supply current"
-tran 0.05n 1375n 0 0.05n
+tran 0.2n 1875n 0 0.2n
 meas tran vdd_now find v(vdd) at=1n
 let vmid = vdd_now/2
-meas tran t_rise trig v(clk) val=$&vmid fall=1 td=350n targ v(out) val=$&vmid rise=1 td=350n
-meas tran t_fall trig v(clk) val=$&vmid fall=1 td=600n targ v(out) val=$&vmid fall=1 td=600n
+meas tran t_rise trig v(clk) val=$&vmid fall=1 td=850n targ v(out) val=$&vmid rise=1 td=850n
+meas tran t_fall trig v(clk) val=$&vmid fall=1 td=1100n targ v(out) val=$&vmid fall=1 td=1100n
 let delay_rise_ns = t_rise*1e9
 let delay_fall_ns = t_fall*1e9
 echo "delay_ns = $&delay_rise_ns"
 echo "delay_ns = $&delay_fall_ns"
 
 * charge into INN from just before a strobe to just before the next reset
-meas tran q_high integ i(vkick) from=373n to=498n
-meas tran q_low integ i(vkick) from=623n to=748n
+meas tran q_high integ i(vkick) from=873n to=998n
+meas tran q_low integ i(vkick) from=1123n to=1248n
 let kick_high_fc = q_high*1e15
 let kick_low_fc = q_low*1e15
 let kickback_fc = max(abs(kick_high_fc), abs(kick_low_fc))
@@ -27,19 +28,19 @@ echo "kick_low_fc = $&kick_low_fc"
 echo "kickback_fc = $&kickback_fc"
 
 * OUT against its rail from 60 ns after each strobe to the next
-meas tran high_min min v(out) from=435n to=625n
-meas tran low_max max v(out) from=685n to=875n
-meas tran tie1_min min v(out) from=935n to=1125n
-meas tran tie1_max max v(out) from=935n to=1125n
-meas tran tie2_min min v(out) from=1185n to=1375n
-meas tran tie2_max max v(out) from=1185n to=1375n
+meas tran high_min min v(out) from=935n to=1125n
+meas tran low_max max v(out) from=1185n to=1375n
+meas tran tie1_min min v(out) from=1435n to=1625n
+meas tran tie1_max max v(out) from=1435n to=1625n
+meas tran tie2_min min v(out) from=1685n to=1875n
+meas tran tie2_max max v(out) from=1685n to=1875n
 let tie1_rail = min(tie1_min, vdd_now - tie1_max)
 let tie2_rail = min(tie2_min, vdd_now - tie2_max)
 let worst_rail = max(max(vdd_now - high_min, low_max), max(tie1_rail, tie2_rail))
 let rail_error_mv = 1e3*worst_rail
 echo "rail_error_mv = $&rail_error_mv"
 
-meas tran i_avg avg i(vsup) from=125n to=1125n
+meas tran i_avg avg i(vsup) from=625n to=1625n
 let idd_ua = -i_avg*1e6
 echo "idd_ua = $&idd_ua"
 
@@ -75,15 +76,15 @@ let k = 0
 while k < 3
   let step_now = steps[k]
   alterparam supply_step = $&step_now
-  let lo = -8m
-  let hi = 8m
+  let lo = -2m
+  let hi = 2m
   let n = 0
   while n < 9
     let mid = (lo + hi)/2
     alterparam od = $&mid
     reset
-    tran 0.05n 190n 0 0.05n
-    meas tran vdecide find v(out) at=185n
+    tran 0.2n 690n 0 0.2n
+    meas tran vdecide find v(out) at=685n
     set vdecide = $&vdecide
     set tranplot = $curplot
     setplot const

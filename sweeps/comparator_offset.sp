@@ -5,5 +5,5 @@
 .include ../analog/oleslope_ota.spice
 
 .include ../benches/comparator_fixture.inc
-.include comparator_offset.inc
+.include ../benches/comparator_zero.inc
 .end

@@ -1,0 +1,9 @@
+* oleslope comparator threshold after zeroing
+.include ../analog/oleslope_comparator.spice
+.include ../analog/oleslope_core.spice
+.include ../analog/oleslope_bias.spice
+.include ../analog/oleslope_ota.spice
+
+.include comparator_fixture.inc
+.include comparator_zero.inc
+.end
