@@ -37,39 +37,42 @@ XMX3 D2P D2N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58
 XMX4 D2N D2P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Third and fourth stages, each behind its own storage capacitors. The residual
-* offset is the latch's divided by the gain ahead of the last storage (about 1100),
-* and the fourth stage brings it from about 50 uV sigma to about 10 uV.
+* offset is the latch's divided by the gain ahead of the last storage (about 380).
+* Their cross-coupled loads are a quarter of the diode width, not half as in the
+* second stage, because each stage adds its own recovery after the input swings
+* 0.65 V, and three slow stages miss the next strobe at ss_cold.
 XMT9 T3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMT10 T3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMT11 T3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * small pair, since its offset is stored and its gate loads the storage capacitor
 XM5 D3N G3P T3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM6 D3P G3N T3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XML5 D3P D3P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XML6 D3N D3N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMX5 D3P D3N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMX6 D3N D3P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMX5 D3P D3N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMX6 D3N D3P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-XMT11 T4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMT12 T4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMT13 T4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMT14 T4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XM7 D4N G4P T4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XM8 D4P G4N T4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XML7 D4P D4P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XML8 D4N D4N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMX7 D4P D4N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMX8 D4N D4P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMX7 D4P D4N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMX8 D4N D4P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * zeroing reference, a replica of the stages' output level
 XMV1 VR NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMV2 VR VR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* Output offset storage, top plates on the floating side. The first pair is 600 fF
-* because only 25 of gain lies ahead of it. With the preamplifier driven hard its
-* two nodes sit 0.6 V apart, and a 1 pA/V slope of junction leakage then sets the
-* drift. The later pairs are 200 fF.
-XCA1 G3P D2P sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-XCA2 G3N D2N sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
-XCB1 G4P D3P sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCB2 G4N D3N sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Output offset storage, top plates on the floating side. The preamplifier driven
+* hard sets each pair's nodes up to 0.6 V apart, and a 1 pA/V slope of junction
+* leakage then sets the drift, so each pair is sized by the gain ahead of it.
+XCA1 G3P D2P sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCA2 G3N D2N sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCB1 G4P D3P sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+XCB2 G4N D3N sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 XCC1 LP D4P sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCC2 LN D4N sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
