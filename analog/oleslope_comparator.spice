@@ -67,8 +67,8 @@ XMV1 VR NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=1
 XMV2 VR VR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * Output offset storage, top plates on the floating side. The preamplifier driven
-* hard sets each pair's nodes up to 0.6 V apart, and a 1 pA/V slope of junction
-* leakage then sets the drift, so each pair is sized by the gain ahead of it.
+* hard sets each pair's nodes up to 0.6 V apart, and their switches' leakage then
+* differs by about 1 pA per volt. Each pair is sized by the gain ahead of it.
 XCA1 G3P D2P sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCA2 G3N D2N sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCB1 G4P D3P sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
@@ -94,6 +94,7 @@ XMCP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=
 
 * Strobe latch, open while CLK is high. STB and CZ change just after rising
 * edges, so the latch holds them steady for the whole low phase of the clock.
+* CZ high clears the held strobe, so the latch never strobes while it zeroes.
 XMG1 GU CLKB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XMG2 SM STB GU VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XMG3 SM CZB GU VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -107,7 +108,7 @@ XMG10 SM SQ GK1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.121
 XMG11 SM SQ GK2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMG12 GK2 CLKB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* latch enable, CLK low and the held strobe high
+* latch enable, high only while CLK is low and the held strobe is set
 XMG13 GE CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMG14 EN SM GE VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMG15 EN CLK VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
