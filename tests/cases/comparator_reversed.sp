@@ -1,5 +1,6 @@
 comparator measures on a stand-in whose larger kick and step error come first
-* expect-each delay_ns 3.1 3.1 within 0.05
+* The bench steps at most 0.2 ns, which reads each delay up to 0.2 ns long.
+* expect-each delay_ns 3.1 3.1 within 0.25
 * expect kick_high_fc 2.695 0.06
 * expect kick_low_fc 0.905 0.06
 * expect kickback_fc 2.695 0.06
