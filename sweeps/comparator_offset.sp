@@ -1,4 +1,4 @@
-* oleslope comparator threshold
+* oleslope comparator threshold after zeroing
 .include ../analog/oleslope_comparator.spice
 .include ../analog/oleslope_core.spice
 .include ../analog/oleslope_bias.spice
