@@ -37,7 +37,7 @@ XMX3 D2P D2N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58
 XMX4 D2N D2P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Third and fourth stages, each behind its own storage capacitors. The residual
-* offset is the latch's divided by the gain ahead of the last storage (about 380).
+* offset is the latch's divided by the gain ahead of the last storage (about 400 at tt).
 * Their cross-coupled loads are a quarter of the diode width, not half as in the
 * second stage, because each stage adds its own recovery after the input swings
 * 0.65 V, and three slow stages miss the next strobe at ss_cold.
