@@ -157,6 +157,10 @@ foreach block {ota switch rc reset} {
     simulate model_$block
 }
 
+# leakage into INN with the chopper flipped
+write_deck [file join $benches model_switch.sp] model_switch_chop [dict create chop 1]
+simulate model_switch_chop
+
 # comparator on the de-integration ramp that R_int and C_int give at this corner
 if {[catch {exec tclsh [file join $benches model_params.tcl] --slope $run $env(SIGNOFF_TEMP) 2>@1} slope]} {
     fail "ramp slope: $slope"

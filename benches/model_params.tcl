@@ -67,6 +67,7 @@ if {$slope_only} {
 
 set ota [slurp [file join $run model_ota.log]]
 set switch [slurp [file join $run model_switch.log]]
+set switch_chop [slurp [file join $run model_switch_chop.log]]
 set reset [slurp [file join $run model_reset.log]]
 set comparator [slurp [file join $run model_comparator.log]]
 
@@ -74,42 +75,48 @@ set comparator [slurp [file join $run model_comparator.log]]
 set r_int_delay [expr {[figure $rc r_int_delay_ns]*$r_int/$r_sim}]
 if {$r_int_delay < 0} { fail "R_int delay $r_int_delay ns is negative" }
 
-# OTA table, OUT rising, with the vd that holds each OUT
-# The sweep runs from high level shift to low, so OUT comes in rising order.
-set ota_rows [columns [file join $run ota_transfer.txt] 3]
-set previous {}
-foreach row $ota_rows {
-    lassign $row sweep out vd
-    if {$previous ne "" && $out <= [lindex $previous 0] + 1e-6} { fail "OTA transfer: OUT is not rising at $out V" }
-    set previous [list $out $vd]
-}
-
-# OTA gain at least over 0.35 to 1.1 V, from the slope of vd
-set gain_min {}
-for {set k 1} {$k < [llength $ota_rows]} {incr k} {
-    lassign [lindex $ota_rows [expr {$k - 1}]] - out0 vd0
-    lassign [lindex $ota_rows $k] - out1 vd1
-    if {$out0 < 0.35 - 1e-9 || $out1 > 1.1 + 1e-9} continue
-    if {$vd1 <= $vd0} { fail "OTA transfer: vd does not rise between $out0 and $out1 V" }
-    set gain [expr {($out1 - $out0)/($vd1 - $vd0)}]
-    if {$gain_min eq "" || $gain < $gain_min} { set gain_min $gain }
-}
-if {$gain_min eq ""} { fail "OTA transfer does not span 0.35 to 1.1 V" }
-
-# OTA offset where RESET leaves OUT, on INN itself: OUT = 1 V - vd(OUT)
-set offset {}
-for {set k 1} {$k < [llength $ota_rows]} {incr k} {
-    lassign [lindex $ota_rows [expr {$k - 1}]] - out0 vd0
-    lassign [lindex $ota_rows $k] - out1 vd1
-    set f0 [expr {$out0 + $vd0 - 1.0}]
-    set f1 [expr {$out1 + $vd1 - 1.0}]
-    if {$f0 <= 0 && $f1 > 0} {
-        set fraction [expr {-$f0/($f1 - $f0)}]
-        set offset [expr {-($vd0 + $fraction*($vd1 - $vd0))}]
-        break
+# OTA table, OUT rising, with the vd that holds each OUT, and its least gain and offset
+# The sweep runs from high level shift to low, so OUT comes in rising order. The gain is
+# taken over 0.35 to 1.1 V, and the offset where RESET leaves OUT, on INN itself:
+# OUT = 1 V - vd(OUT).
+proc ota_table {path} {
+    set rows [columns $path 3]
+    set previous {}
+    foreach row $rows {
+        lassign $row sweep out vd
+        if {$previous ne "" && $out <= [lindex $previous 0] + 1e-6} { fail "OTA transfer: OUT is not rising at $out V" }
+        set previous [list $out $vd]
     }
+
+    set gain_min {}
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        lassign [lindex $rows [expr {$k - 1}]] - out0 vd0
+        lassign [lindex $rows $k] - out1 vd1
+        if {$out0 < 0.35 - 1e-9 || $out1 > 1.1 + 1e-9} continue
+        if {$vd1 <= $vd0} { fail "OTA transfer: vd does not rise between $out0 and $out1 V" }
+        set gain [expr {($out1 - $out0)/($vd1 - $vd0)}]
+        if {$gain_min eq "" || $gain < $gain_min} { set gain_min $gain }
+    }
+    if {$gain_min eq ""} { fail "OTA transfer does not span 0.35 to 1.1 V" }
+
+    set offset {}
+    for {set k 1} {$k < [llength $rows]} {incr k} {
+        lassign [lindex $rows [expr {$k - 1}]] - out0 vd0
+        lassign [lindex $rows $k] - out1 vd1
+        set f0 [expr {$out0 + $vd0 - 1.0}]
+        set f1 [expr {$out1 + $vd1 - 1.0}]
+        if {$f0 <= 0 && $f1 > 0} {
+            set fraction [expr {-$f0/($f1 - $f0)}]
+            set offset [expr {-($vd0 + $fraction*($vd1 - $vd0))}]
+            break
+        }
+    }
+    if {$offset eq ""} { fail "OTA transfer never holds OUT on INN" }
+    return [list $rows $gain_min $offset]
 }
-if {$offset eq ""} { fail "OTA transfer never holds OUT on INN" }
+lassign [ota_table [file join $run ota_transfer.txt]] ota_rows gain_low offset
+lassign [ota_table [file join $run ota_transfer_chop.txt]] ota_chop_rows gain_high offset_chop
+set gain_min [expr {min($gain_low, $gain_high)}]
 
 # S_in over VIN
 set ron_rows [columns [file join $run ron_in.txt] 2]
@@ -119,9 +126,11 @@ foreach row $ron_rows {
 
 set ron_ref [figure $switch ron_ref_ohm]
 set ron_reset [figure $switch ron_reset_ohm]
-set leak_inn [figure $switch leak_inn_a]
+set leak_inn [expr {[figure $switch leak_inn_pa]*1e-12}]
+set leak_inn_chop [expr {[figure $switch_chop leak_inn_pa]*1e-12}]
 set reset_step [figure $reset reset_v]
 set cmp_offset [figure $comparator cmp_offset_v]
+set cmp_drift [figure $comparator cmp_drift_v_per_s]
 set cmp_delay [figure $comparator cmp_delay_ns]
 if {$ron_ref <= 0 || $ron_reset <= 0 || $cmp_delay < 0} { fail "switch resistance or comparator delay out of range" }
 
@@ -133,10 +142,13 @@ puts $handle "ron_ref_ohm $ron_ref"
 puts $handle "ron_reset_ohm $ron_reset"
 puts $handle "r_int_delay_ns $r_int_delay"
 puts $handle "leak_inn_a $leak_inn"
+puts $handle "leak_inn_chop_a $leak_inn_chop"
 puts $handle "reset_step_v $reset_step"
 puts $handle "cmp_offset_v $cmp_offset"
+puts $handle "cmp_drift_v_per_s $cmp_drift"
 puts $handle "cmp_delay_ns $cmp_delay"
 foreach row $ota_rows { puts $handle "ota_point [lindex $row 1] [lindex $row 2]" }
+foreach row $ota_chop_rows { puts $handle "ota_chop_point [lindex $row 1] [lindex $row 2]" }
 foreach row $ron_rows { puts $handle "ron_in_point [lindex $row 0] [lindex $row 1]" }
 close $handle
 
@@ -146,8 +158,11 @@ puts [format "r_int_tc_factor = %.6g" [expr {$r_int/$r_sim}]]
 puts [format "c_int_pf = %.6g" [expr {$c_int*1e12}]]
 puts [format "ota_gain_min_db = %.6g" [expr {20*log10($gain_min)}]]
 puts [format "ota_offset_mv = %.6g" [expr {$offset*1e3}]]
+puts [format "ota_offset_chop_mv = %.6g" [expr {$offset_chop*1e3}]]
 puts [format "leak_inn_pa = %.6g" [expr {$leak_inn*1e12}]]
+puts [format "leak_inn_chop_pa = %.6g" [expr {$leak_inn_chop*1e12}]]
 puts [format "r_int_delay_ns = %.6g" $r_int_delay]
 puts [format "reset_step_mv = %.6g" [expr {$reset_step*1e3}]]
 puts [format "cmp_offset_mv = %.6g" [expr {$cmp_offset*1e3}]]
+puts [format "cmp_drift_uv_per_ms = %.6g" [expr {$cmp_drift*1e3}]]
 puts [format "cmp_delay_ns = %.6g" $cmp_delay]

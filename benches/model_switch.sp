@@ -1,11 +1,15 @@
 * oleslope model: switch resistance and leakage
 .include ../analog/oleslope_switch.spice
+.include ../analog/oleslope_core.spice
+.include ../analog/oleslope_bias.spice
+.include ../analog/oleslope_ota.spice
+.include ../analog/oleslope_comparator.spice
 .include switch_uses.inc
 
 .param dv=1m
+.param chop=0
 
 Vdd vdd 0 {vdd}
-Voff off 0 0
 
 * S_in over VIN, dv held across by a source in the loop
 Vgrid ing 0 1.0
@@ -23,10 +27,8 @@ Vout1 out1 0 {1.0 - dv}
 Xrst1 vdd 0 inn1 m1 vdd s_rst1
 Xrst2 vdd 0 m1 out1 vdd s_rst2
 
-* open S_rst1 on INN with M held at VCM
-Vinnl innl 0 1.0
-Vml ml 0 1.0
-Xrstl vdd 0 innl ml off s_rst1
+* every device on INN, with the leakage bench's own measure
+.include leakage.inc
 
 .control
 set num_threads=1
@@ -34,16 +36,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* take Ron and leakage at the operating point
-* A source's current is positive into its + node, so current into INN is -i.
+* take Ron at the operating point
 echo "model: switches at the operating point"
 op
 let ron_ref = (v(ref) - v(xr))/i(Vxr)
 let ron_reset = (v(inn1) - v(out1))/i(Vout1)
-let leak_inn = -i(Vinnl)
 echo "ron_ref_ohm = $&ron_ref"
 echo "ron_reset_ohm = $&ron_reset"
-echo "leak_inn_a = $&leak_inn"
 
 * sweep S_in over the input range
 echo "model: S_in over VIN"

@@ -12,6 +12,9 @@ module oleslope_model (
     output wire       phi_mid,
     output wire       phi_in,
     output wire       phi_ref,
+    output wire       phi_cz,
+    output wire       phi_stb,
+    output wire       phi_chop,
     output wire       cmp,
     output wire [7:0] code,
     output wire       valid,
@@ -22,12 +25,14 @@ module oleslope_model (
     oleslope_seq sequencer (
         .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp),
         .phi_rst(phi_rst), .phi_mid(phi_mid), .phi_in(phi_in), .phi_ref(phi_ref),
+        .phi_cz(phi_cz), .phi_stb(phi_stb), .phi_chop(phi_chop),
         .code(code), .valid(valid), .ovf(ovf), .udf(udf)
     );
 
     oleslope_analog_model analog (
         .vin(vin), .vcm(vcm), .vrefn(vrefn), .clk(clk),
         .phi_rst(phi_rst), .phi_mid(phi_mid), .phi_in(phi_in), .phi_ref(phi_ref),
+        .phi_cz(phi_cz), .phi_stb(phi_stb), .phi_chop(phi_chop),
         .cmp(cmp)
     );
 
