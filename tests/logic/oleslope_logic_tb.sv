@@ -5,6 +5,7 @@ module oleslope_logic_tb;
 
     localparam real PERIOD = 250.0;
     localparam int LAST_TICK = 532;
+    localparam int ZERO_LAST = 18;
     localparam int RESET_LAST = 19;
     localparam int INTEGRATE_LAST = 275;
     localparam int DEINTEGRATE_LAST = 531;
@@ -18,7 +19,14 @@ module oleslope_logic_tb;
     localparam int CHECK_PHI_MID = 5;
     localparam int CHECK_PHI_IN = 6;
     localparam int CHECK_PHI_REF = 7;
-    localparam int CHECKS = 8;
+    localparam int CHECK_PHI_CZ = 8;
+    localparam int CHECK_PHI_STB = 9;
+    localparam int CHECK_PHI_CHOP = 10;
+    localparam int CHECK_CHOP_BALANCE = 11;
+    localparam int CHECKS = 12;
+
+    // clocks from the end of zeroing to the start of DEINTEGRATE
+    localparam real ZERO_AGE = INTEGRATE_LAST - ZERO_LAST;
 
     real vin = 1.0;
     string vin_kind = "power-up";
@@ -27,12 +35,13 @@ module oleslope_logic_tb;
     logic clk = 1'b0;
     logic rst_n;
     logic en = 1'b1;
-    wire phi_rst, phi_mid, phi_in, phi_ref, cmp, valid, ovf, udf;
+    wire phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop, cmp, valid, ovf, udf;
     wire [7:0] code;
 
     oleslope_model converter (
         .vin(vin), .vcm(vcm), .vrefn(vrefn), .clk(clk), .rst_n(rst_n), .en(en),
-        .phi_rst(phi_rst), .phi_mid(phi_mid), .phi_in(phi_in), .phi_ref(phi_ref), .cmp(cmp),
+        .phi_rst(phi_rst), .phi_mid(phi_mid), .phi_in(phi_in), .phi_ref(phi_ref),
+        .phi_cz(phi_cz), .phi_stb(phi_stb), .phi_chop(phi_chop), .cmp(cmp),
         .code(code), .valid(valid), .ovf(ovf), .udf(udf)
     );
 
@@ -40,10 +49,12 @@ module oleslope_logic_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // model parameters, as the model read them
-    real r_int, c_int, ron_ref, ron_reset, r_int_delay, leak_inn, reset_step, cmp_offset, cmp_delay;
-    real inn_reset;
-    real slope_ref;
+    real r_int, c_int, ron_ref, ron_reset, r_int_delay, reset_step, cmp_offset, cmp_drift, cmp_delay;
+    real leak_inn[2];
+    real inn_reset[2];
+    real slope_ref[2];
     real delay_clocks;
+    real drift_clock;
 
     int ref_tick = 0;
     logic ref_valid = 1'b0;
@@ -59,57 +70,83 @@ module oleslope_logic_tb;
         ron_ref = converter.analog.ron_ref;
         ron_reset = converter.analog.ron_reset;
         r_int_delay = converter.analog.r_int_delay;
-        leak_inn = converter.analog.leak_inn;
+        leak_inn[0] = converter.analog.leak_inn[0];
+        leak_inn[1] = converter.analog.leak_inn[1];
         reset_step = converter.analog.reset_step;
         cmp_offset = converter.analog.cmp_offset;
+        cmp_drift = converter.analog.cmp_drift;
         cmp_delay = converter.analog.cmp_delay;
-        $display("logic_tb: model read %0d OTA points, %0d S_in points", converter.analog.ota_points, converter.analog.ron_points);
+        $display("logic_tb: model read %0d and %0d OTA points, %0d S_in points",
+            converter.analog.ota_points[0], converter.analog.ota_points[1], converter.analog.ron_points);
     endtask
 
-    // find INN where RESET leaves it, OUT + vd(OUT) = VCM
-    task find_reset_point();
+    // find INN where RESET leaves it in one chopper state, OUT + vd(OUT) = VCM
+    task find_reset_point(input int state);
         real below, above, fraction;
         int found;
         found = 0;
-        for (int k = 1; k < converter.analog.ota_points; k++) begin
-            below = converter.analog.ota_sum[k-1] - vcm;
-            above = converter.analog.ota_sum[k] - vcm;
+        for (int k = 1; k < converter.analog.ota_points[state]; k++) begin
+            below = converter.analog.ota_sum[state][k-1] - vcm;
+            above = converter.analog.ota_sum[state][k] - vcm;
             if (!found && below <= 0 && above > 0) begin
                 fraction = -below / (above - below);
-                inn_reset = vcm - (converter.analog.ota_vd[k-1] + fraction * (converter.analog.ota_vd[k] - converter.analog.ota_vd[k-1]));
+                inn_reset[state] = vcm - (converter.analog.ota_vd[state][k-1]
+                    + fraction * (converter.analog.ota_vd[state][k] - converter.analog.ota_vd[state][k-1]));
                 found = 1;
             end
         end
-        if (!found) $fatal(1, "logic_tb: the OTA table never holds OUT on INN");
+        if (!found) $fatal(1, "logic_tb: OTA table %0d never holds OUT on INN", state);
     endtask
 
     // change of the C_int voltage (INN less OUT) in one clock of INTEGRATE
-    function real slope_in(real value);
-        return (leak_inn + (value - inn_reset) / (r_int + converter.analog.ron_at(value))) * PERIOD * 1e-9 / c_int;
+    function real slope_in(int state, real value);
+        return (leak_inn[state] + (value - inn_reset[state]) / (r_int + converter.analog.ron_at(value))) * PERIOD * 1e-9 / c_int;
+    endfunction
+
+    // trip in clocks after DEINTEGRATE starts, -1 when the last INTEGRATE strobe already trips
+    // INTEGRATE spends 128 clocks in each chopper state, CHOP low first, and DEINTEGRATE flips
+    // every 8 clocks from CHOP low. R_int's delay takes that much off the start of each ramp
+    // and adds it at the end. The threshold drifts from the end of zeroing on.
+    function real trip_time(real value);
+        real low, high, v, start_margin, rate;
+        low = slope_in(0, value);
+        high = slope_in(1, value);
+        v = reset_step + (128.0 - delay_clocks) * low + 127.5 * high;
+        if (v < -(cmp_offset + drift_clock * (ZERO_AGE - 0.5))) return -1.0;
+        v = reset_step + 128.0 * (low + high) + delay_clocks * (high - low - slope_ref[0]);
+        for (int segment = 0; segment < 64; segment++) begin
+            start_margin = v + cmp_offset + drift_clock * (8.0 * segment + ZERO_AGE);
+            rate = slope_ref[segment % 2] + drift_clock;
+            if (start_margin <= 0) return 8.0 * segment;
+            if (start_margin + 8.0 * rate <= 0) return 8.0 * segment - start_margin / rate;
+            v = v + 8.0 * slope_ref[segment % 2];
+        end
+        return 1e9;
     endfunction
 
     // predicted count of one frame, -1 when the last INTEGRATE strobe already trips
-    // R_int's delay takes that much off the start of each ramp and adds it at the end, so
-    // INTEGRATE keeps its 256 clocks and the trip comes later by the delay.
     function int expected_count(real value);
         real trip;
         int count;
-        if (reset_step + (255.5 - delay_clocks) * slope_in(value) < -cmp_offset) return -1;
-        trip = (-cmp_offset - reset_step - 256.0 * slope_in(value)) / slope_ref + delay_clocks;
+        trip = trip_time(value);
+        if (trip < 0) return -1;
         if (trip > 1000.0) return 256;
         count = $rtoi($floor(trip + 0.5));
-        if (count < 0) count = 0;
         if (count > 256) count = 256;
         return count;
     endfunction
 
     // VIN whose trip lies the given number of clocks into DEINTEGRATE
     function real input_for(real clocks);
-        real slope, value;
-        slope = (-cmp_offset - slope_ref * (clocks - delay_clocks) - reset_step) / 256.0;
-        value = vcm;
-        repeat (4) value = inn_reset + (slope * c_int / (PERIOD * 1e-9) - leak_inn) * (r_int + converter.analog.ron_at(value));
-        return value;
+        real below, above, middle;
+        below = vcm - 0.1;
+        above = vcm + 0.7;
+        repeat (60) begin
+            middle = (below + above) / 2;
+            if (trip_time(middle) < clocks) below = middle;
+            else above = middle;
+        end
+        return (below + above) / 2;
     endfunction
 
     // VIN at the centre of one code
@@ -162,6 +199,7 @@ module oleslope_logic_tb;
     logic held_ovf = 1'b0;
     logic held_udf = 1'b0;
     logic reset_seen = 1'b0;
+    int chop_clocks[2] = '{0, 0};
 
     always @(negedge rst_n) begin
         held_code = 8'd0;
@@ -173,7 +211,7 @@ module oleslope_logic_tb;
     // compare every output half a clock after the rising edge
     always @(negedge clk) begin : monitor
         logic [7:0] want_code;
-        logic want_ovf, want_udf, want_ref;
+        logic want_ovf, want_udf, want_ref, want_chop;
         int last_ref;
 
         if (ref_tick == RESET_LAST + 1) begin
@@ -222,6 +260,19 @@ module oleslope_logic_tb;
             $sformatf("phi_in %b", phi_in));
         check_clock(CHECK_PHI_REF, phi_ref === want_ref,
             $sformatf("phi_ref %b where %b was expected for count %0d", phi_ref, want_ref, frame_count));
+        check_clock(CHECK_PHI_CZ, phi_cz === (ref_tick <= ZERO_LAST), $sformatf("phi_cz %b", phi_cz));
+        check_clock(CHECK_PHI_STB, phi_stb === (ref_tick >= INTEGRATE_LAST && ref_tick <= DEINTEGRATE_LAST),
+            $sformatf("phi_stb %b", phi_stb));
+        want_chop = ref_tick > RESET_LAST
+            && (((ref_tick > DEINTEGRATE_LAST ? DEINTEGRATE_LAST : ref_tick) - RESET_LAST - 1) / 8) % 2 == 1;
+        check_clock(CHECK_PHI_CHOP, phi_chop === want_chop, $sformatf("phi_chop %b where %b was expected", phi_chop, want_chop));
+
+        // count INTEGRATE's clocks in each chopper state, which must come out equal
+        if (ref_tick == RESET_LAST + 1) chop_clocks = '{0, 0};
+        if (phi_in === 1'b1 && (phi_chop === 1'b0 || phi_chop === 1'b1)) chop_clocks[phi_chop]++;
+        if (ref_tick == INTEGRATE_LAST + 1)
+            check_frame(CHECK_CHOP_BALANCE, chop_clocks[0] == 128 && chop_clocks[1] == 128,
+                $sformatf("INTEGRATE held %0d clocks with CHOP low and %0d with CHOP high", chop_clocks[0], chop_clocks[1]));
     end
 
     // wait for one clock of the reference frame, at a falling edge
@@ -256,18 +307,21 @@ module oleslope_logic_tb;
         $timeformat(-9, 1, " ns", 0);
         for (int k = 0; k < CHECKS; k++) wrong[k] = 1'b0;
         load_parameters();
-        find_reset_point();
-        slope_ref = (leak_inn + (vrefn - inn_reset) / (r_int + ron_ref)) * PERIOD * 1e-9 / c_int;
-        if (slope_ref >= 0) $fatal(1, "logic_tb: DEINTEGRATE does not ramp down");
+        for (int state = 0; state < 2; state++) begin
+            find_reset_point(state);
+            slope_ref[state] = (leak_inn[state] + (vrefn - inn_reset[state]) / (r_int + ron_ref)) * PERIOD * 1e-9 / c_int;
+            if (slope_ref[state] >= 0) $fatal(1, "logic_tb: DEINTEGRATE does not ramp down with CHOP %0d", state);
+        end
         delay_clocks = r_int_delay / PERIOD;
-        $display("logic_tb: INN at reset %.6f V, run-down %.4f mV a clock, R_int delay %.3f clock",
-            inn_reset, -slope_ref * 1e3, delay_clocks);
+        drift_clock = cmp_drift * PERIOD * 1e-9;
+        $display("logic_tb: INN at reset %.6f and %.6f V, run-down %.4f and %.4f mV a clock, R_int delay %.3f clock",
+            inn_reset[0], inn_reset[1], -slope_ref[0] * 1e3, -slope_ref[1] * 1e3, delay_clocks);
 
         // check the timing that the prediction relies on
         if (cmp_delay >= PERIOD / 2)
             fail($sformatf("comparator delay %.3f ns leaves CMP unsettled at the rising edge", cmp_delay));
-        if ($exp(-(RESET_LAST + 1) * PERIOD * 1e-9 / (ron_reset * c_int)) > 0.01 * -slope_ref)
-            fail($sformatf("RESET leaves more than 0.01 clock of 1 V on C_int with %.0f Ohm", ron_reset));
+        if ($exp(-(ZERO_LAST + 1) * PERIOD * 1e-9 / (ron_reset * c_int)) > 0.01 * -slope_ref[0])
+            fail($sformatf("zeroing ends with more than 0.01 clock of 1 V on C_int with %.0f Ohm", ron_reset));
 
         // reset at power-up
         #20 rst_n = 1'b0;

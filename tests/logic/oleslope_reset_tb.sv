@@ -11,12 +11,13 @@ module oleslope_reset_tb;
     logic rst_n;
     logic en = 1'b1;
     logic cmp;
-    wire phi_rst, phi_mid, phi_in, phi_ref, valid, ovf, udf;
+    wire phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop, valid, ovf, udf;
     wire [7:0] code;
 
     oleslope_seq sequencer (
         .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp),
         .phi_rst(phi_rst), .phi_mid(phi_mid), .phi_in(phi_in), .phi_ref(phi_ref),
+        .phi_cz(phi_cz), .phi_stb(phi_stb), .phi_chop(phi_chop),
         .code(code), .valid(valid), .ovf(ovf), .udf(udf)
     );
 
@@ -50,18 +51,18 @@ module oleslope_reset_tb;
     always @(negedge rst_n) counting = 1'b1;
 
     always @(clk) begin : sample
-        logic [14:0] outputs;
+        logic [17:0] outputs;
         int found;
         if (counting) begin
             #1;
-            outputs = {phi_rst, phi_mid, phi_in, phi_ref, code, valid, ovf, udf};
+            outputs = {phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop, code, valid, ovf, udf};
             found = 0;
-            for (int k = 0; k < 15; k++) if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) found++;
+            for (int k = 0; k < 18; k++) if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) found++;
             samples++;
             if (found > 0) begin
                 if (unknowns < REPORT_LIMIT)
-                    $display("UNKNOWN at %0t: phi_rst %b phi_mid %b phi_in %b phi_ref %b code %b valid %b ovf %b udf %b",
-                        $realtime, phi_rst, phi_mid, phi_in, phi_ref, code, valid, ovf, udf);
+                    $display("UNKNOWN at %0t: phi_rst %b phi_mid %b phi_in %b phi_ref %b phi_cz %b phi_stb %b phi_chop %b code %b valid %b ovf %b udf %b",
+                        $realtime, phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop, code, valid, ovf, udf);
                 unknowns += found;
             end
         end
