@@ -1,13 +1,13 @@
 * nulling resistor measures
 * With OUT at AC ground the Miller branch carries i = jw Cc v(cz), so
-* v(d2)/v(cz) = 1 + jw Rz Cc, and the short-circuit current over v(cz) is
+* v(stage1)/v(cz) = 1 + jw Rz Cc, and the short-circuit current over v(cz) is
 * -gm2 (1 + jw Rz Cc) + jw Cc. Mid-band, |A| w is the unity-gain frequency gm1/Cc.
 .control
 set num_threads=1
 ac lin 1 100k 100k
 
 * Miller branch time constant Rz Cc
-let ratio = v(xcore.xota.d2)/v(xcore.xota.cz)
+let ratio = v(xcore.xota.stage1)/v(xcore.xota.cz)
 let tau = imag(ratio)/(2*pi*100k)
 
 * second-stage gm and the Miller capacitance from the short-circuit current
