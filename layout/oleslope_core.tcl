@@ -404,6 +404,168 @@ proc ota_dummy_tie {x0 length ya yb} {
     rect m1 [expr {$x0 + 0.03}] $ya [expr {$x0 + 2 * 0.29 + $length - 0.03}] $yb
 }
 
+# chopper
+
+# place one transmission gate at x um, NMOS below and PMOS above, left strips on
+# net a (the PMOS's on pa if given) and right strips on net b, the NMOS gate on
+# one clock and the PMOS gate on the other
+proc chopper_gate {name x a b nclock pclock wn wp lp {pa {}}} {
+    set yn $::chopper_y(nmos)
+    set yp $::chopper_y(pmos)
+    device ${name}N sky130_fd_pr__nfet_01v8_lvt $x $yn w $wn l 0.15 nf 1 guard 0 topc 0 botc 1
+    set pmos [device ${name}P sky130_fd_pr__pfet_01v8_lvt [expr {$x - 0.18}] $yp w $wp l $lp nf 1 guard 0 topc 1 botc 0]
+    set n_bottom [expr {$yn + 0.44}]
+    set p_bottom [expr {$yp + 0.31}]
+    set p_gate [expr {$p_bottom + $wp + 0.205}]
+
+    # join the left strips through net a
+    set xa [expr {$x + 0.145}]
+    set ya $::chopper_track($a)
+    if {$pa eq ""} {
+        rect m1 [expr {$xa - 0.115}] $n_bottom [expr {$xa + 0.115}] $p_bottom
+    } else {
+        set ypa $::chopper_track($pa)
+        rect m1 [expr {$xa - 0.115}] $n_bottom [expr {$xa + 0.115}] $ya
+        rect m1 [expr {$xa - 0.115}] $ypa [expr {$xa + 0.115}] $p_bottom
+        via1_at $xa $ypa
+        chopper_reach $pa $xa
+    }
+    via1_at $xa $ya
+    chopper_reach $a $xa
+
+    # join the right strips through net b
+    set xbn [expr {$x + 0.585}]
+    set xbp [expr {$x + 0.785}]
+    set yb $::chopper_track($b)
+    rect m1 [expr {$xbn - 0.115}] $n_bottom [expr {$xbn + 0.115}] $yb
+    rect m1 [expr {$xbp - 0.115}] $yb [expr {$xbp + 0.115}] $p_bottom
+    via1_at $xbn $yb
+    via1_at $xbp $yb
+    chopper_reach $b $xbp
+
+    # drop the NMOS gate and lift the PMOS gate to their clocks
+    set xg [expr {$x + 0.365}]
+    set yg $::chopper_track(${nclock}_low)
+    rect m1 [expr {$x + 0.22}] [expr {$yg - 0.16}] [expr {$x + 0.51}] [expr {$yn + 0.28}]
+    via1_at $xg $yg
+    chopper_reach ${nclock}_low $xg
+    set xg [expr {$x + 0.465}]
+    set yg $::chopper_track(${pclock}_high)
+    rect m1 [expr {$x + 0.31}] $p_gate [expr {$x + 0.62}] [expr {$yg + 0.16}]
+    via1_at $xg $yg
+    chopper_reach ${pclock}_high $xg
+}
+
+# note that a track reaches x
+proc chopper_reach {net x} {
+    lappend ::chopper_x($net) $x
+}
+
+# paint a track over every via on it, from its start if it has one
+proc chopper_track_paint {net {x_end {}}} {
+    set y $::chopper_track($net)
+    set xs $::chopper_x($net)
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+    if {[info exists ::chopper_from($net)]} { set x1 [expr {$::chopper_from($net) - 0.2}] }
+    if {$x_end ne ""} { set x2 $x_end }
+    set half [expr {$net in {G1 G2 INN} ? 0.1 : 0.15}]
+    rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc draw_chopper {x0 W H} {
+    # assign tracks
+    set ::chopper_y(nmos) 3.0
+    set ::chopper_y(pmos) 19.2
+    array set ::chopper_track {
+        CHOP_low 2.0 CHOPB_low 2.6
+        INP 10.6 INN 11.2 VSS 12.0 CHOPB 12.6 VDD 13.2 DIODE 14.0 STAGE1 14.6
+        CHOP_high 26.2 CHOPB_high 26.8
+    }
+    array unset ::chopper_x
+    foreach net [array names ::chopper_track] { set ::chopper_x($net) {} }
+
+    # bring DIODE and STAGE1 down from the mirror
+    foreach net {DIODE STAGE1} {
+        lassign $::chopper_reach($net) x y
+        set x [expr {$x + 0.2}]
+        via2_at $x $y
+        rect m3 [expr {$x - 0.19}] $::chopper_track($net) [expr {$x + 0.19}] $y
+        via2_at $x $::chopper_track($net)
+        chopper_reach $net $x
+    }
+
+    # place the input chopper, G1 on the left and G2 on the right
+    # Every gate is a copy of the one on INN, so that G1 and G2 carry the same
+    # junctions and the flips inject alike.
+    set x [expr {$x0 + 2.0}]
+    foreach {name a b nclock pclock} {
+        XSA INN G1 CHOPB CHOP
+        XSD INP G1 CHOP CHOPB
+        XSB INP G2 CHOPB CHOP
+        XSC INN G2 CHOP CHOPB
+    } {
+        chopper_gate $name $x $a $b $nclock $pclock 0.42 5.5 0.35
+        set x [expr {$x + 2.0}]
+    }
+
+    # place the output chopper, D1 on the left and D2 on the right
+    foreach {name a b nclock pclock} {
+        XOA D1 DIODE CHOPB CHOP
+        XOD D1 STAGE1 CHOP CHOPB
+        XOB D2 STAGE1 CHOPB CHOP
+        XOC D2 DIODE CHOP CHOPB
+    } {
+        chopper_gate $name $x $a $b $nclock $pclock 1 2 0.35
+        set x [expr {$x + 2.0}]
+    }
+
+    # place the clock inverter as a gate from the rails to CHOPB
+    chopper_gate XMC $x VSS CHOPB CHOP CHOP 0.42 0.84 0.35 VDD
+    set x_right [expr {$x + 1.6}]
+
+    # run CHOPB up and down the right side
+    set x_chopb $x_right
+    foreach net {CHOPB_low CHOPB CHOPB_high} {
+        via2_at $x_chopb $::chopper_track($net)
+        chopper_reach $net $x_chopb
+    }
+    rect m3 [expr {$x_chopb - 0.19}] $::chopper_track(CHOPB_low) [expr {$x_chopb + 0.19}] $::chopper_track(CHOPB_high)
+
+    # bring CHOP in at the bottom edge
+    set x_chop [expr {$x_right + 0.8}]
+    foreach net {CHOP_low CHOP_high} {
+        via2_at $x_chop $::chopper_track($net)
+        chopper_reach $net $x_chop
+    }
+    rect m3 [expr {$x_chop - 0.2}] 0 [expr {$x_chop + 0.2}] $::chopper_track(CHOP_high)
+    pin CHOP m3 [expr {$x_chop - 0.4}] 0 [expr {$x_chop + 0.4}] 0.8
+
+    # drop the inverter's source to VSS
+    set x_vss [expr {$x_right + 1.5}]
+    via1_at $x_vss $::chopper_track(VSS)
+    chopper_reach VSS $x_vss
+    rect m1 [expr {$x_vss - 0.16}] 1.0 [expr {$x_vss + 0.16}] $::chopper_track(VSS)
+
+    # tie the well and the inverter's PMOS source to VDD
+    # The strip keeps every chopper PMOS within 15 um of an n-tap (LU.3).
+    set x_tap [expr {$x_right + 2.2}]
+    ota_tap n $x_tap [expr {$::chopper_y(pmos) + 0.2}] [expr {$x_tap + 0.42}] [expr {$H - 1.5}]
+    rect m1 $x_tap $::chopper_track(VDD) [expr {$x_tap + 0.42}] [expr {$H - 1.5}]
+    via1_at [expr {$x_tap + 0.21}] $::chopper_track(VDD)
+    chopper_reach VDD [expr {$x_tap + 0.21}]
+
+    # paint the tracks
+    foreach net [array names ::chopper_track] {
+        if {$net ni {INN INP}} { chopper_track_paint $net }
+    }
+    foreach net {INN INP} {
+        chopper_track_paint $net $W
+    }
+    pin INP m2 [expr {$W - 0.6}] [expr {$::chopper_track(INP) - 0.15}] $W [expr {$::chopper_track(INP) + 0.15}]
+    pin INN m2 [expr {$W - 0.6}] [expr {$::chopper_track(INN) - 0.1}] $W [expr {$::chopper_track(INN) + 0.1}]
+}
+
 proc draw_ota {} {
     cellname create oleslope_ota
     load oleslope_ota
@@ -423,7 +585,8 @@ proc draw_ota {} {
     set xn_right [expr {$x_ntap_right + 0.42 + 0.18}]
     set ring_left [expr {$xn_right + 0.2}]
     set ring_right [expr {$ring_left + 17.21}]
-    set W [expr {$ring_right + 0.2}]
+    set x_chopper [expr {$ring_right + 0.6}]
+    set W [expr {$x_chopper + 23.0}]
     set mirror_left [expr {$ring_right - 29.21}]
 
     # draw the rails and VSS tap
@@ -576,21 +739,31 @@ proc draw_ota {} {
     set x_d1 [expr {$xrow + 1.9}]
     set xbus_right [ota_strip $xmain 2 4]
     rect m2 [expr {$x_tail - 0.2}] [expr {$y_d1 - 0.15}] $xbus_right [expr {$y_d1 + 0.15}]
-    foreach y [list $y_tail_top $y_d2_top $y_d1_top] {
-        rect m2 [expr {$x_tail - 0.2}] [expr {$y - 0.15}] $xbus_right [expr {$y + 0.15}]
-    }
+    rect m2 [expr {$x_tail - 0.2}] [expr {$y_tail_top - 0.15}] $xbus_right [expr {$y_tail_top + 0.15}]
     rect m2 [expr {$x5 + 2.2}] [expr {$y_tail - 0.15}] $xbus_right [expr {$y_tail + 0.15}]
-    rect m2 [expr {$xr_mid - 0.2}] [expr {$y_d2 - 0.15}] $xbus_right [expr {$y_d2 + 0.15}]
     via2_at $x_tail $y_tail
     via2_at $x_tail $y_tail_top
     rect m3 [expr {$x_tail - 0.19}] $y_tail [expr {$x_tail + 0.19}] $y_tail_top
-    via2_at $x_d2 $y_d2
-    via2_at $x_d2 $y_d2_top
     via2_at $x_d1 $y_d1
     via2_at $x_d1 $y_d1_top
+    rect m3 [expr {$x_d1 - 0.19}] $y_d1 [expr {$x_d1 + 0.19}] $y_d1_top
+
+    # join the D2 buses on the right, between the dummy's strips
+    set x_d2_right [expr {$xdummy_right + 1.29}]
+    set x_first [ota_strip $xmain 2 0]
+    rect m2 [expr {$x_first - 0.16}] [expr {$y_d2 - 0.15}] [expr {$x_d2_right + 0.19}] [expr {$y_d2 + 0.15}]
+    via2_at $x_d2_right $y_d2
+    via2_at $x_d2_right $y_d2_top
+    rect m3 [expr {$x_d2_right - 0.19}] $y_d2 [expr {$x_d2_right + 0.19}] $y_d2_top
+
+    # split off the second stage's input at the left
+    # The bottom D2 row used to feed XM6 and Rz straight. Through the output
+    # chopper that bus is STAGE1, and the pair's own D2 strips start right of it.
+    rect m2 [expr {$xr_mid - 0.2}] [expr {$y_d2 - 0.15}] [expr {$x_d2 + 0.19}] [expr {$y_d2 + 0.15}]
+    via2_at $x_d2 $y_d2
 
     # run the gate lines
-    # INN is the integrator's summing node, so its line is kept narrow.
+    # Each gate line carries INN for half the time, so both are kept narrow.
     set y_inp 9.25
     set y_inn 9.88
     for {set k 0} {$k <= 3} {incr k} {
@@ -608,10 +781,10 @@ proc draw_ota {} {
     }
     set x_inp [expr {[lindex [ota_gate $xmain 2 0] 0] + 0.2}]
     set x_inn [expr {[lindex [ota_gate $xmain 2 0] 1] - 0.52}]
-    rect m2 $x_inp [expr {$y_inp - 0.15}] $W [expr {$y_inp + 0.15}]
-    rect m2 $x_inn [expr {$y_inn - 0.1}] $W [expr {$y_inn + 0.1}]
-    pin INP m2 [expr {$W - 0.6}] [expr {$y_inp - 0.45}] $W [expr {$y_inp + 0.15}]
-    pin INN m2 [expr {$W - 0.6}] [expr {$y_inn - 0.1}] $W [expr {$y_inn + 0.5}]
+    set ::chopper_track(G2) $y_inp
+    set ::chopper_track(G1) $y_inn
+    set ::chopper_from(G2) [expr {$x_inp + 0.2}]
+    set ::chopper_from(G1) [expr {$x_inn + 0.2}]
 
     # ring the pair with p-taps
     ota_ring p $ring_left 0.4 $ring_right 18.35
@@ -619,7 +792,7 @@ proc draw_ota {} {
     # draw the PMOS n-well
     set ring_bottom 19.1
     rect nwell $xn $y6 $xn_right [expr {$ring_bottom + 0.2}]
-    rect nwell $xn [expr {$ring_bottom - 0.18}] [expr {$ring_right + 0.18}] [expr {$H - 0.42}]
+    rect nwell $xn [expr {$ring_bottom - 0.18}] [expr {$W - 0.2}] [expr {$H - 0.42}]
 
     # place the mirror load
     set xm [expr {$mirror_left + 1.0}]
@@ -648,21 +821,27 @@ proc draw_ota {} {
     ota_extend $xm_main 4 0 $ym $ym_bottom
     ota_extend $xm_main 4 4 $ym $ym_bottom
 
-    # take D1 up to the mirror
+    # take the diode side out to the chopper
     set y_bar [expr {$ym + 0.15}]
-    set y_d1_via [expr {$ring_bottom + 0.3}]
-    rect m3 [expr {$x_d1 - 0.19}] $y_d1 [expr {$x_d1 + 0.19}] $y_d1_via
-    via2_at $x_d1 $y_d1_via
-    rect m2 [expr {$x_d1 - 0.16}] $y_d1_via [expr {$x_d1 + 0.16}] $y_bar
     via1_at $x_d1 $y_bar
+    rect m2 [expr {$x_d1 - 0.16}] [expr {$y_bar - 0.15}] [expr {$x_chopper + 0.39}] [expr {$y_bar + 0.15}]
+    set ::chopper_reach(DIODE) [list $x_chopper $y_bar]
 
-    # take D2 up to the mirror
+    # take STAGE1 up to the mirror's output and on to the chopper
     set x_s2 [ota_strip $xm_main 4 2]
     set y_d2_mirror [expr {($ym_bottom + $ym_top) / 2.0}]
     rect m3 [expr {$x_d2 - 0.19}] $y_d2 [expr {$x_d2 + 0.19}] $y_d2_mirror
     via2_at $x_d2 $y_d2_mirror
-    rect m2 $x_d2 [expr {$y_d2_mirror - 0.15}] $x_s2 [expr {$y_d2_mirror + 0.15}]
     via1_at $x_s2 $y_d2_mirror
+    rect m2 $x_d2 [expr {$y_d2_mirror - 0.15}] [expr {$x_chopper + 1.19}] [expr {$y_d2_mirror + 0.15}]
+    set ::chopper_reach(STAGE1) [list [expr {$x_chopper + 0.8}] $y_d2_mirror]
+
+    # draw the choppers beside the pair and the mirror
+    set ::chopper_track(D2) $y_d2_top
+    set ::chopper_track(D1) $y_d1_top
+    set ::chopper_from(D2) $x_tail
+    set ::chopper_from(D1) $x_tail
+    draw_chopper $x_chopper $W $H
 
     # ring the mirror with n-taps
     # The ring reaches left over the whole of XM6, whose source strips end
@@ -706,7 +885,7 @@ proc draw_core {} {
     set bias_pins {}
     foreach port {IBCMP NBIAS} { dict set bias_pins $port [label_rect oleslope_bias $port] }
     set ota_pins {}
-    foreach port {NBIAS INP INN OUT} { dict set ota_pins $port [label_rect oleslope_ota $port] }
+    foreach port {NBIAS INP INN OUT CHOP} { dict set ota_pins $port [label_rect oleslope_ota $port] }
 
     # place the bias on the left and the OTA to its right, a wiring channel between them
     load oleslope_core
@@ -745,13 +924,10 @@ proc draw_core {} {
     rect metal3 [expr {$left + 0.6}] 0 [expr {$left + 1.4}] $ib_y
     pin IBCMP metal3 [expr {$left + 0.6}] 0 [expr {$left + 1.4}] 0.8
 
-    # bring PHI_CHOP in at the bottom edge of the channel
-    pin CHOP metal3 [expr {$left + 2.6}] 0 [expr {$left + 3.4}] 0.8
-
     # label the OTA's signal pins in the top cell
-    foreach port {INP INN OUT} {
+    foreach {port layer} {INP metal2 INN metal2 OUT metal2 CHOP metal3} {
         lassign [dict get $ota_pins $port] x1 y1 x2 y2
-        pin $port metal2 [expr {$x1 + $right}] $y1 [expr {$x2 + $right}] $y2
+        pin $port $layer [expr {$x1 + $right}] $y1 [expr {$x2 + $right}] $y2
     }
 }
 
