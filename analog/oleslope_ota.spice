@@ -2,8 +2,13 @@
 .subckt oleslope_ota VDD VSS INP INN OUT NBIAS CHOP
 
 * chopper clock
+* CHOPT passes CHOP through a gate of the inverter's size, so that CHOPT and
+* CHOPB cross together. With CHOP itself on the switches, the inverter's delay
+* left 0.006 fC a pair of flips at ss_cold.
 XMCN CHOPB CHOP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMCP CHOPB CHOP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMTN CHOP VDD CHOPT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XMTP CHOP VSS CHOPT VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * input chopper
 * Every gate touches INN while its pair side is on INN. The PMOS is wide so
@@ -11,12 +16,12 @@ XMCP CHOPB CHOP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0
 * leakage out of INN, with a few pA to spare against S_rst1. Settling the
 * pair's gate at ss_cold takes far less.
 XSAN INN CHOPB G1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSAP INN CHOP G1 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
+XSAP INN CHOPT G1 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
 XSBN INP CHOPB G2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSBP INP CHOP G2 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
-XSCN INN CHOP G2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBP INP CHOPT G2 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
+XSCN INN CHOPT G2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSCP INN CHOPB G2 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
-XSDN INP CHOP G1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSDN INP CHOPT G1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSDP INP CHOPB G1 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
 
 * input pair
@@ -33,8 +38,8 @@ XM2C D2 G2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58
 XM2D D2 G2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * mirror load
-* W/L of 4 matches the second stage's current density, so D2 sits at D1 and
-* the load stays saturated at ff_hot. L is held at 4 um to keep the mirror
+* W/L of 4 matches the second stage's current density, so STAGE1 sits at
+* DIODE and the load stays saturated at ff_hot. L is held at 4 um to keep the mirror
 * pole above 2 GBW. Two 8 um fingers a side, interdigitated.
 XM3A DIODE DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XM3B DIODE DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -45,12 +50,12 @@ XM4B STAGE1 DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps
 * The switches carry the pair's current into the mirror, so their Ron sits in
 * series with a current source and moves neither the zero nor the mirror pole.
 XOAN D1 CHOPB DIODE VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XOAP D1 CHOP DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XOAP D1 CHOPT DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XOBN D2 CHOPB STAGE1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XOBP D2 CHOP STAGE1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XOCN D2 CHOP DIODE VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XOBP D2 CHOPT STAGE1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XOCN D2 CHOPT DIODE VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XOCP D2 CHOPB DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XODN D1 CHOP STAGE1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XODN D1 CHOPT STAGE1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XODP D1 CHOPB STAGE1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * tail sink, 4x NBIAS
@@ -62,7 +67,7 @@ XM5B TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 
 * margin there stays above 60 deg. Narrow fingers carry less current per um
 * than the 1 um XMN3 reference suggests, which 2.5 um fingers left too low.
 * XM6 has seven 16 um fingers to carry that current at the mirror load's
-* density. With fewer, D2 drops below D1 and the input offset grows.
+* density. With fewer, STAGE1 drops below DIODE and the input offset grows.
 XM6A OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XM6B OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XM6C OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58

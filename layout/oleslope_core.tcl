@@ -406,20 +406,23 @@ proc ota_dummy_tie {x0 length ya yb} {
 
 # chopper
 
-# place one transmission gate at x um, NMOS below and PMOS above, left strips on
-# net a (the PMOS's on pa if given) and right strips on net b, the NMOS gate on
-# one clock and the PMOS gate on the other
-proc chopper_gate {name x a b nclock pclock wn wp lp {pa {}}} {
+# place one transmission gate at x um, NMOS below and PMOS above, with its
+# aligned strips on net a (the PMOS's on pa if given) and the others on net b,
+# the NMOS gate on one clock and the PMOS gate on the other
+# A mirrored gate puts net a on the right.
+proc chopper_gate {name x a b nclock pclock wn wp lp {pa {}} {side normal}} {
     set yn $::chopper_y(nmos)
     set yp $::chopper_y(pmos)
+    set mirror [expr {$side eq "mirror"}]
+    set xp [expr {$mirror ? $x - 0.38 : $x - 0.18}]
     device ${name}N sky130_fd_pr__nfet_01v8_lvt $x $yn w $wn l 0.15 nf 1 guard 0 topc 0 botc 1
-    set pmos [device ${name}P sky130_fd_pr__pfet_01v8_lvt [expr {$x - 0.18}] $yp w $wp l $lp nf 1 guard 0 topc 1 botc 0]
+    device ${name}P sky130_fd_pr__pfet_01v8_lvt $xp $yp w $wp l $lp nf 1 guard 0 topc 1 botc 0
     set n_bottom [expr {$yn + 0.44}]
     set p_bottom [expr {$yp + 0.31}]
     set p_gate [expr {$p_bottom + $wp + 0.205}]
 
-    # join the left strips through net a
-    set xa [expr {$x + 0.145}]
+    # join the aligned strips through net a
+    set xa [expr {$mirror ? $x + 0.585 : $x + 0.145}]
     set ya $::chopper_track($a)
     if {$pa eq ""} {
         rect m1 [expr {$xa - 0.115}] $n_bottom [expr {$xa + 0.115}] $p_bottom
@@ -433,9 +436,9 @@ proc chopper_gate {name x a b nclock pclock wn wp lp {pa {}}} {
     via1_at $xa $ya
     chopper_reach $a $xa
 
-    # join the right strips through net b
-    set xbn [expr {$x + 0.585}]
-    set xbp [expr {$x + 0.785}]
+    # join the other strips through net b
+    set xbn [expr {$mirror ? $x + 0.145 : $x + 0.585}]
+    set xbp [expr {$mirror ? $x - 0.055 : $x + 0.785}]
     set yb $::chopper_track($b)
     rect m1 [expr {$xbn - 0.115}] $n_bottom [expr {$xbn + 0.115}] $yb
     rect m1 [expr {$xbp - 0.115}] $yb [expr {$xbp + 0.115}] $p_bottom
@@ -449,9 +452,9 @@ proc chopper_gate {name x a b nclock pclock wn wp lp {pa {}}} {
     rect m1 [expr {$x + 0.22}] [expr {$yg - 0.16}] [expr {$x + 0.51}] [expr {$yn + 0.28}]
     via1_at $xg $yg
     chopper_reach ${nclock}_low $xg
-    set xg [expr {$x + 0.465}]
+    set xg [expr {$xp + 0.645}]
     set yg $::chopper_track(${pclock}_high)
-    rect m1 [expr {$x + 0.31}] $p_gate [expr {$x + 0.62}] [expr {$yg + 0.16}]
+    rect m1 [expr {$xp + 0.49}] $p_gate [expr {$xp + 0.8}] [expr {$yg + 0.16}]
     via1_at $xg $yg
     chopper_reach ${pclock}_high $xg
 }
@@ -475,12 +478,12 @@ proc chopper_track_paint {net {x_end {}}} {
 
 proc draw_chopper {x0 W H} {
     # assign tracks
-    set ::chopper_y(nmos) 3.0
+    set ::chopper_y(nmos) 4.2
     set ::chopper_y(pmos) 19.2
     array set ::chopper_track {
-        CHOP_low 2.0 CHOPB_low 2.6
-        INP 10.6 INN 11.2 VSS 12.0 CHOPB 12.6 VDD 13.2 DIODE 14.0 STAGE1 14.6
-        CHOP_high 26.2 CHOPB_high 26.8
+        CHOP_low 1.9 CHOPT_low 2.5 CHOPB_low 3.1 VDD_low 3.7
+        INP 10.6 INN 11.2 CHOP 11.8 VSS 12.4 CHOPB 13.0 VDD 13.6 CHOPT 14.2 DIODE 14.8 STAGE1 15.4
+        VSS_high 26.0 CHOPT_high 26.6 CHOPB_high 27.2 CHOP_high 27.8
     }
     array unset ::chopper_x
     foreach net [array names ::chopper_track] { set ::chopper_x($net) {} }
@@ -495,65 +498,72 @@ proc draw_chopper {x0 W H} {
         chopper_reach $net $x
     }
 
-    # place the input chopper, G1 on the left and G2 on the right
-    # Every gate is a copy of the one on INN, so that G1 and G2 carry the same
-    # junctions and the flips inject alike.
+    # place the choppers, the D1 and G1 side mirrored into the D2 and G2 side
+    # Every input gate is a copy of the one on INN, so that G1 and G2 carry the
+    # same junctions. A clock line that couples more to one gate line than to
+    # the other moves charge from VCM to INN at every flip, about 1.6 fC per fF
+    # of difference, so the two halves are drawn as mirror images.
     set x [expr {$x0 + 2.0}]
-    foreach {name a b nclock pclock} {
-        XSA INN G1 CHOPB CHOP
-        XSD INP G1 CHOP CHOPB
-        XSB INP G2 CHOPB CHOP
-        XSC INN G2 CHOP CHOPB
+    foreach {name a b nclock pclock side} {
+        XOA D1 DIODE CHOPB CHOPT normal
+        XOD D1 STAGE1 CHOPT CHOPB normal
+        XSA INN G1 CHOPB CHOPT normal
+        XSD INP G1 CHOPT CHOPB normal
+        XSC INN G2 CHOPT CHOPB mirror
+        XSB INP G2 CHOPB CHOPT mirror
+        XOC D2 DIODE CHOPT CHOPB mirror
+        XOB D2 STAGE1 CHOPB CHOPT mirror
     } {
-        chopper_gate $name $x $a $b $nclock $pclock 0.42 5.5 0.35
+        if {[string match XS* $name]} {
+            chopper_gate $name $x $a $b $nclock $pclock 0.42 5.5 0.35 {} $side
+        } else {
+            chopper_gate $name $x $a $b $nclock $pclock 1 2 0.35 {} $side
+        }
         set x [expr {$x + 2.0}]
     }
 
-    # place the output chopper, D1 on the left and D2 on the right
-    foreach {name a b nclock pclock} {
-        XOA D1 DIODE CHOPB CHOP
-        XOD D1 STAGE1 CHOP CHOPB
-        XOB D2 STAGE1 CHOPB CHOP
-        XOC D2 DIODE CHOP CHOPB
-    } {
-        chopper_gate $name $x $a $b $nclock $pclock 1 2 0.35
-        set x [expr {$x + 2.0}]
-    }
-
-    # place the clock inverter as a gate from the rails to CHOPB
+    # place the clock inverter and its matching pass gate
     chopper_gate XMC $x VSS CHOPB CHOP CHOP 0.42 0.84 0.35 VDD
+    set x [expr {$x + 2.0}]
+    chopper_gate XMT $x CHOP CHOPT VDD VSS 0.42 0.84 0.35
     set x_right [expr {$x + 1.6}]
 
-    # run CHOPB up and down the right side
-    set x_chopb $x_right
-    foreach net {CHOPB_low CHOPB CHOPB_high} {
-        via2_at $x_chopb $::chopper_track($net)
-        chopper_reach $net $x_chopb
+    # run the clocks up and down the right side, CHOP from the bottom edge
+    set x_riser $x_right
+    foreach clock {CHOPB CHOPT CHOP} {
+        set nets [list ${clock}_low $clock ${clock}_high]
+        foreach net $nets {
+            via2_at $x_riser $::chopper_track($net)
+            chopper_reach $net $x_riser
+        }
+        set y_low [expr {$clock eq "CHOP" ? 0 : $::chopper_track(${clock}_low)}]
+        rect m3 [expr {$x_riser - 0.19}] $y_low [expr {$x_riser + 0.19}] $::chopper_track(${clock}_high)
+        set x_riser [expr {$x_riser + 0.8}]
     }
-    rect m3 [expr {$x_chopb - 0.19}] $::chopper_track(CHOPB_low) [expr {$x_chopb + 0.19}] $::chopper_track(CHOPB_high)
-
-    # bring CHOP in at the bottom edge
-    set x_chop [expr {$x_right + 0.8}]
-    foreach net {CHOP_low CHOP_high} {
-        via2_at $x_chop $::chopper_track($net)
-        chopper_reach $net $x_chop
-    }
-    rect m3 [expr {$x_chop - 0.2}] 0 [expr {$x_chop + 0.2}] $::chopper_track(CHOP_high)
+    set x_chop [expr {$x_riser - 0.8}]
     pin CHOP m3 [expr {$x_chop - 0.4}] 0 [expr {$x_chop + 0.4}] 0.8
 
-    # drop the inverter's source to VSS
-    set x_vss [expr {$x_right + 1.5}]
-    via1_at $x_vss $::chopper_track(VSS)
-    chopper_reach VSS $x_vss
-    rect m1 [expr {$x_vss - 0.16}] 1.0 [expr {$x_vss + 0.16}] $::chopper_track(VSS)
+    # drop VSS from its tracks to the rail
+    set x_vss [expr {$x_right + 2.3}]
+    foreach net {VSS VSS_high} {
+        via1_at $x_vss $::chopper_track($net)
+        chopper_reach $net $x_vss
+    }
+    rect m1 [expr {$x_vss - 0.16}] 1.0 [expr {$x_vss + 0.16}] $::chopper_track(VSS_high)
 
-    # tie the well and the inverter's PMOS source to VDD
+    # tie the well and the VDD tracks to the rail
     # The strip keeps every chopper PMOS within 15 um of an n-tap (LU.3).
-    set x_tap [expr {$x_right + 2.2}]
+    set x_tap [expr {$x_right + 3.0}]
     ota_tap n $x_tap [expr {$::chopper_y(pmos) + 0.2}] [expr {$x_tap + 0.42}] [expr {$H - 1.5}]
-    rect m1 $x_tap $::chopper_track(VDD) [expr {$x_tap + 0.42}] [expr {$H - 1.5}]
-    via1_at [expr {$x_tap + 0.21}] $::chopper_track(VDD)
-    chopper_reach VDD [expr {$x_tap + 0.21}]
+    rect m1 $x_tap [expr {$::chopper_track(VDD_low) - 0.16}] [expr {$x_tap + 0.42}] [expr {$H - 1.5}]
+    foreach net {VDD_low VDD} {
+        via1_at [expr {$x_tap + 0.21}] $::chopper_track($net)
+        chopper_reach $net [expr {$x_tap + 0.21}]
+    }
+
+    # shield the clock tracks from the lanes with the supply tracks
+    set ::chopper_from(VDD_low) [expr {$x0 + 1.6}]
+    set ::chopper_from(VSS_high) [expr {$x0 + 1.6}]
 
     # paint the tracks
     foreach net [array names ::chopper_track] {
@@ -586,7 +596,7 @@ proc draw_ota {} {
     set ring_left [expr {$xn_right + 0.2}]
     set ring_right [expr {$ring_left + 17.21}]
     set x_chopper [expr {$ring_right + 0.6}]
-    set W [expr {$x_chopper + 23.0}]
+    set W [expr {$x_chopper + 25.8}]
     set mirror_left [expr {$ring_right - 29.21}]
 
     # draw the rails and VSS tap
