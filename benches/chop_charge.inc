@@ -1,4 +1,15 @@
 * chopper charge measures
+* charge into INN on 1 pF, held at zero until 0.5 us
+* The simulator integrates the sharp edge currents itself, which a sum over
+* the saved points does only to a few percent.
+FQ 0 QSUM VINN 1
+CQ QSUM 0 1p
+SQ QSUM 0 QHOLD 0 hold
+VQHOLD QHOLD 0 pwl(0 1 0.5u 1 0.501u 0)
+.model hold sw vt=0.5 ron=1 roff=1e15
+
+.save v(chop) v(qsum)
+
 .control
 set num_threads=1
 echo "chop_charge: flipping CHOP up and back"

@@ -20,18 +20,8 @@ XIBD IB IB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 VCHOP CHOP_DRIVE 0 pwl(0 0 {tflip} 0 {tflip+0.2n} {vdd} {3*tflip} {vdd} {3*tflip+0.2n} 0)
 RCHOP CHOP_DRIVE CHOP 50
 
-* charge into INN on 1 pF, held at zero until 0.5 us
-* The simulator integrates the sharp edge currents itself, which a sum over
-* the saved points does only to a few percent.
-FQ 0 QSUM VINN 1
-CQ QSUM 0 1p
-SQ QSUM 0 QHOLD 0 hold
-VQHOLD QHOLD 0 pwl(0 1 0.5u 1 0.501u 0)
-.model hold sw vt=0.5 ron=1 roff=1e15
-
 .option reltol=1e-5 abstol=1e-16 chgtol=1e-19
 .tran 0.1n {5*tflip}
-.save v(chop) v(qsum)
 
 .include chop_charge.inc
 .end

@@ -6,11 +6,11 @@ nulling resistor measures on a linear stand-in
 * expect rz_gm2 2 0.001
 * expect rz_gm1 0.44 0.001
 * expect gm2_over_gm1 10 0.01
-.param vdd=1.8
+.param vdd=1.8 chop=0
 
 * Rz of 4 kOhm and Cc of 1 pF give a 4 ns branch and 7.96 MHz of GBW
-.subckt miller_branch d2 cz out
-Rz d2 cz 4k
+.subckt miller_branch stage1 cz out
+Rz stage1 cz 4k
 Cc cz out 1p
 .ends
 

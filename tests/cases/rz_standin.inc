@@ -5,13 +5,13 @@ Rdiode d s 100k
 .ends
 .subckt oleslope_ota INP INN OUT
 Vmid mid 0 1.0
-Gfirst 0 d2 INN INP 50u
-Rfirst d2 mid 10meg
-Cfirst d2 0 0.5p
-Gsecond OUT mid d2 mid 500u
+Gfirst 0 stage1 INN INP 50u
+Rfirst stage1 mid 10meg
+Cfirst stage1 0 0.5p
+Gsecond OUT mid stage1 mid 500u
 Rsecond OUT mid 10meg
 Cload OUT 0 1p
-Xbranch d2 cz OUT miller_branch
+Xbranch stage1 cz OUT miller_branch
 .ends
 .subckt oleslope_core VDD VSS INP INN OUT IBCMP CHOP
 xota INP INN OUT oleslope_ota
