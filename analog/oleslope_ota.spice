@@ -38,17 +38,18 @@ XM2C D2 G2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58
 XM2D D2 G2 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * mirror load
-* W/L of 4 matches the second stage's current density, so STAGE1 sits at
-* DIODE and the load stays saturated at ff_hot. L is held at 4 um to keep the mirror
+* W/L of 4 matches the second stage's current density, so D2 sits at D1 and
+* the load stays saturated at ff_hot. L is held at 4 um to keep the mirror
 * pole above 2 GBW. Two 8 um fingers a side, interdigitated.
-XM3A DIODE DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XM3B DIODE DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XM4A STAGE1 DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XM4B STAGE1 DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XM3A D1 DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XM3B D1 DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XM4A D2 DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XM4B D2 DIODE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * output chopper
-* The switches carry the pair's current into the mirror, so their Ron sits in
-* series with a current source and moves neither the zero nor the mirror pole.
+* The chopper picks which drain makes the mirror's diode and which drives
+* STAGE1, so the pair's and the load's offsets both change sign. Each switch
+* ends on a gate line and carries no DC current.
 XOAN D1 CHOPB DIODE VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XOAP D1 CHOPT DIODE VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XOBN D2 CHOPB STAGE1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -67,7 +68,7 @@ XM5B TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 
 * margin there stays above 60 deg. Narrow fingers carry less current per um
 * than the 1 um XMN3 reference suggests, which 2.5 um fingers left too low.
 * XM6 has seven 16 um fingers to carry that current at the mirror load's
-* density. With fewer, STAGE1 drops below DIODE and the input offset grows.
+* density. With fewer, D2 drops below D1 and the input offset grows.
 XM6A OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XM6B OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 XM6C OUT STAGE1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58

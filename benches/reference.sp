@@ -4,6 +4,7 @@
 .include ../analog/oleslope_ota.spice
 
 VDD VDD 0 {vdd}
+VCHOP CHOP 0 0
 
 .include core_follower.inc
 

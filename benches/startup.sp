@@ -7,6 +7,7 @@
 
 * supply ramp from zero
 VDD VDD 0 pwl(0 0 {ramp_s} {vdd})
+VCHOP CHOP 0 0
 
 .include core_follower.inc
 

@@ -488,6 +488,15 @@ proc draw_chopper {x0 W H} {
     array unset ::chopper_x
     foreach net [array names ::chopper_track] { set ::chopper_x($net) {} }
 
+    # bring the load's drains down to the pair's drain tracks
+    foreach net {D1 D2} {
+        lassign $::chopper_load($net) x y
+        via2_at $x $y
+        rect m3 [expr {$x - 0.19}] $::chopper_track($net) [expr {$x + 0.19}] $y
+        via2_at $x $::chopper_track($net)
+        chopper_reach $net $x
+    }
+
     # bring DIODE and STAGE1 down from the mirror
     foreach net {DIODE STAGE1} {
         lassign $::chopper_reach($net) x y
@@ -828,8 +837,6 @@ proc draw_ota {} {
     set x_s0 [ota_strip $xm_main 4 0]
     set x_s4 [ota_strip $xm_main 4 4]
     rect m1 [expr {$x_s0 - 0.115}] $ym [expr {$x_s4 + 0.115}] [expr {$ym + 0.295}]
-    ota_extend $xm_main 4 0 $ym $ym_bottom
-    ota_extend $xm_main 4 4 $ym $ym_bottom
 
     # take the diode side out to the chopper
     set y_bar [expr {$ym + 0.15}]
@@ -837,14 +844,24 @@ proc draw_ota {} {
     rect m2 [expr {$x_d1 - 0.16}] [expr {$y_bar - 0.15}] [expr {$x_chopper + 0.39}] [expr {$y_bar + 0.15}]
     set ::chopper_reach(DIODE) [list $x_chopper $y_bar]
 
-    # take STAGE1 up to the mirror's output and on to the chopper
-    set x_s2 [ota_strip $xm_main 4 2]
+    # take STAGE1 up past the mirror and on to the chopper
     set y_d2_mirror [expr {($ym_bottom + $ym_top) / 2.0}]
     rect m3 [expr {$x_d2 - 0.19}] $y_d2 [expr {$x_d2 + 0.19}] $y_d2_mirror
     via2_at $x_d2 $y_d2_mirror
-    via1_at $x_s2 $y_d2_mirror
     rect m2 $x_d2 [expr {$y_d2_mirror - 0.15}] [expr {$x_chopper + 1.19}] [expr {$y_d2_mirror + 0.15}]
     set ::chopper_reach(STAGE1) [list [expr {$x_chopper + 0.8}] $y_d2_mirror]
+
+    # take the load's drains out to the chopper, XM3 on D1 and XM4 on D2
+    set x_s2 [ota_strip $xm_main 4 2]
+    set y_load_d2 [expr {$y_d2_mirror - 2.0}]
+    set y_load_d1 [expr {$y_d2_mirror - 1.0}]
+    via1_at $x_s2 $y_load_d2
+    rect m2 [expr {$x_s2 - 0.16}] [expr {$y_load_d2 - 0.15}] [expr {$x_chopper + 2.79}] [expr {$y_load_d2 + 0.15}]
+    via1_at $x_s0 $y_load_d1
+    via1_at $x_s4 $y_load_d1
+    rect m2 [expr {$x_s0 - 0.16}] [expr {$y_load_d1 - 0.15}] [expr {$x_chopper + 1.99}] [expr {$y_load_d1 + 0.15}]
+    set ::chopper_load(D1) [list [expr {$x_chopper + 1.8}] $y_load_d1]
+    set ::chopper_load(D2) [list [expr {$x_chopper + 2.6}] $y_load_d2]
 
     # draw the choppers beside the pair and the mirror
     set ::chopper_track(D2) $y_d2_top
