@@ -509,9 +509,7 @@ proc draw_chopper {x0 W H} {
 
     # place the choppers, the D1 and G1 side mirrored into the D2 and G2 side
     # Every input gate is a copy of the one on INN, so that G1 and G2 carry the
-    # same junctions. A clock line that couples more to one gate line than to
-    # the other moves charge from VCM to INN at every flip, about 1.6 fC per fF
-    # of difference, so the two halves are drawn as mirror images.
+    # same junctions.
     set x [expr {$x0 + 2.0}]
     foreach {name a b nclock pclock side} {
         XOA D1 DIODE CHOPB CHOPT normal
@@ -571,6 +569,9 @@ proc draw_chopper {x0 W H} {
     }
 
     # shield the clock tracks from the lanes with the supply tracks
+    # A clock that couples more to one gate line than to the other moves charge
+    # from VCM to INN at every flip, about 1.6 fC per fF of difference. Without
+    # these tracks, Magic coupled the lowest gate line to the clock tracks.
     set ::chopper_from(VDD_low) [expr {$x0 + 1.6}]
     set ::chopper_from(VSS_high) [expr {$x0 + 1.6}]
 
