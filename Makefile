@@ -47,21 +47,25 @@ ripple-sweep: build
 	        --out build/ripple-sweep/$$corner || exit 1; \
 	done
 
-# Run each block's shortest bench at the crossing corners (outside CI)
+# Run each block's shortest bench at the crossing corners, the OTA in both chopper states (outside CI)
 JOBS ?= 2
 CROSSINGS := ff_low_hot,ss_hot,ff_cold,tt_high,tt_low
 crossings: build
-	$(SIGNOFF) sim sweeps/crossings.toml reference ota comparator switch --corner $(CROSSINGS) -j $(JOBS) \
-	    --out build/crossings/blocks
+	$(SIGNOFF) sim sweeps/crossings.toml reference comparator comparator_zero switch chop_charge --corner $(CROSSINGS) \
+	    -j $(JOBS) --out build/crossings/blocks
+	$(SIGNOFF) sim sweeps/crossings.toml ota rz leakage --corner $(CROSSINGS) -j $(JOBS) --at chop=0,1 \
+	    --out build/crossings/chopper
 	$(SIGNOFF) sim sweeps/crossings.toml startup --corner $(CROSSINGS) -j $(JOBS) --at ramp_s=1e-6,1e-2 \
 	    --out build/crossings/startup
 	$(SIGNOFF) sim sweeps/crossings.toml conversion --corner $(CROSSINGS) -j $(JOBS) --samples 0 --at vin_fs=0.5 \
 	    --out build/crossings/conversion
 
-# Run the OTA and comparator offsets over the mismatch set (outside CI)
+# Run the OTA and comparator offsets over the mismatch set, and a second draw of 40 conversions (outside CI)
 mismatch-split: build
 	$(SIGNOFF) sim sweeps/mismatch.toml ota_offset comparator_offset --corner tt --samples 30 -j $(JOBS) \
 	    --out build/mismatch-split
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 40 --seed 7 -j $(JOBS) --at vin_fs=0.25 \
+	    --out build/mismatch-split/second-draw
 
 # Run the model over every code at the three corners (outside CI)
 linearity: build

@@ -103,6 +103,8 @@ proc check_log {name} {
     set text [read $handle]
     close $handle
     foreach line [split $text "\n"] {
+        # skip dynamic gmin stepping's failure, because ngspice then tries true gmin stepping and reports that
+        if {[regexp {^\s*Warning: Dynamic gmin stepping failed\s*$} $line]} continue
         if {[regexp {^\s*(Error|ERROR|Fatal)\y} $line] || [regexp -nocase {\yfailed\y} $line]
             || [regexp {Unable to open input file} $line]} {
             fail "$name: [string trim $line] (see $log)"
@@ -151,6 +153,11 @@ dict for {point vin_fs} $conversions {
 }
 if {!$parameters_only} { progress "transistor conversions started" }
 
+# comparator drift over a 10-bit frame, in the background
+# INTEGRATE takes OUT below INN, so the preamplifier is held 300 mV to that side.
+write_deck [file join $benches comparator_drift.sp] model_drift [dict create hold_mv -300]
+exec sh -c "cd '$run' && { timeout $limit ngspice -b model_drift.sp > model_drift.log 2>&1; echo \$? > model_drift.status; }" &
+
 # block simulations for the model's parameters
 foreach block {ota switch rc reset} {
     write_deck [file join $benches model_$block.sp] model_$block
@@ -167,6 +174,15 @@ if {[catch {exec tclsh [file join $benches model_params.tcl] --slope $run $env(S
 }
 write_deck [file join $benches model_comparator.sp] model_comparator [dict create ramp_v_per_s [figure $slope ramp_v_per_s]]
 simulate model_comparator
+
+# wait for the drift run
+set status [file join $run model_drift.status]
+while {![file exists $status] || [file size $status] == 0} { after 2000 }
+set handle [open $status]
+set drift_status [string trim [read $handle]]
+close $handle
+if {$drift_status ne "0"} { fail "ngspice stopped on model_drift (see [file join $run model_drift.log])" }
+check_log model_drift
 
 # parameters at this corner
 progress "extracting parameters"

@@ -70,6 +70,7 @@ set switch [slurp [file join $run model_switch.log]]
 set switch_chop [slurp [file join $run model_switch_chop.log]]
 set reset [slurp [file join $run model_reset.log]]
 set comparator [slurp [file join $run model_comparator.log]]
+set drift [slurp [file join $run model_drift.log]]
 
 # R_int's delay scales with its resistance
 set r_int_delay [expr {[figure $rc r_int_delay_ns]*$r_int/$r_sim}]
@@ -130,7 +131,8 @@ set leak_inn [expr {[figure $switch leak_inn_pa]*1e-12}]
 set leak_inn_chop [expr {[figure $switch_chop leak_inn_pa]*1e-12}]
 set reset_step [figure $reset reset_v]
 set cmp_offset [figure $comparator cmp_offset_v]
-set cmp_drift [figure $comparator cmp_drift_v_per_s]
+# The drift deck holds the zero for 517 us, from CZ falling to the inputs tied again.
+set cmp_drift [expr {[figure $drift drift_mv]*1e-3/517e-6}]
 set cmp_delay [figure $comparator cmp_delay_ns]
 if {$ron_ref <= 0 || $ron_reset <= 0 || $cmp_delay < 0} { fail "switch resistance or comparator delay out of range" }
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and arithmetic before design work began, and a second reading of the plan and the specification added four cases. A review of the first circuit, with its netlists, benches and waveforms, added five more. Each finding below worked a concrete case through the plan. The table gives the failing case, its severity, the fix, and the test or run that now covers it. Where the cover is not built yet, the entry says so and the item stands in ``signoff/pending``.
+The plan was reviewed by reading and arithmetic before design work began, and a second reading of the plan and the specification added four cases. A review of the first circuit, with its netlists, benches and waveforms, added five more, and reviews of the drawn core and of the offset-cancellation plan added eleven. Each finding below worked a concrete case through the plan. The table gives the failing case, its severity, the fix, and the test or run that now covers it. Where the cover is not built yet, the entry says so and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -144,3 +144,68 @@ The shortest bench of each block ran at the crossings of the specification's ran
      - minor
      - XM7 is eight fingers of 3.3 um, 30 uA at tt, the narrowest width that keeps 60 deg and a gm2/gm1 of 5 at ff_hot. XM6 grew from five to seven 16 um fingers with it, because at five it ran above the mirror load's current density, and the systematic offset of -0.34 mV at tt moved the codes at 0.75 of full scale by one.
      - ``ota_phase_margin``, ``ota_zero_left_half_plane``, ``conversion_typical``, ``conversion_corners`` and ``make crossings``.
+
+Review of the drawn core, the model, the logic and the flow
+-----------------------------------------------------------
+
+The drawn core, the model, the logic bench and the flow were read by one reviewer with no part in them. Six findings came out of it. D1 and D6 are repaired with the offset cancellation below, and D2 to D5 belong with the 10-bit mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The model's parameter deck took the current leaving INN, while the model adds it as current into INN. At ff_hot it read +8.59 pA where the open S_rst1 discharges a floating INN at -8.57 pA, so the model was off by about 17 pA (0.04 LSB at mid-scale).
+     - moderate
+     - The leakage bench measures the current into INN with its sign, from every device on INN: the open S_rst1 with M at VCM, the core with its input chopper in either state, and the comparator's INN gate. The model's parameter deck includes the same measure, so the model adds what the bench reads (-8.59 pA at ff_hot before the chopper was built).
+     - ``leakage_inn`` at ff_hot in both chopper states, the known-answer case ``leakage_resistor`` (100 GOhm from INN to VSS must read -10 pA), and ``model_agreement_above_mid``.
+   * - D6
+     - A layout slip that keeps every connection but orders the pair A A B B passes LVS and every row, because ngspice has no gradient model.
+     - minor
+     - None in simulation. The layout script names each finger order in one place, and the placement table under Core layout in the README states it, with the chopper switches' order beside it.
+     - No run covers it. The finger orders are read from the script's one list.
+
+Review of the offset-cancellation plan
+--------------------------------------
+
+The plan first stored the OTA's offset on a 5 pF capacitor in series with its inverting input, charged while a switch held INN at VCM. The review worked that sequence against supply edges, charge, leakage, the loop's stability and CI's time, and the plan was changed to chop the OTA and to zero the comparator while RESET shorts C_int.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - With the OTA's offset sampled on a series capacitor, a 50 mV ripple edge 125 ns before the sample opens leaves 2.3 to 6.1 mV on the summing node for the whole frame, 1.8 to 4.6 LSB.
+     - critical
+     - The OTA is chopped, which samples nothing. The comparator zeroes while S_rst1 and S_rst2 short C_int, so its two inputs are one node whatever the supply does, and PHI_CZ ends one clock before S_rst opens.
+     - ``supply_ripple`` and its project rows on the new circuit, and ``supply_ripple_zeroing`` with a ripple edge ending 62.5, 125 and 250 ns before PHI_CZ ends, at tt and ss_cold.
+   * - A2
+     - The sampling switch's charge on 5 pF was three to six times the offset budget.
+     - serious
+     - Removed with the input offset storage. The chopper's net charge into INN over a pair of flips has its own budget of 0.02 fC.
+     - ``chopper_charge`` at every corner.
+   * - A3
+     - Leakage into the stored node drifted the offset by 1.0 mV over a 10-bit frame at ff_hot, and the stored node's switches alone spent the leakage budget into INN.
+     - serious
+     - Removed with the input offset storage. The chopper's switches on INN are transmission gates whose PMOS junctions offset the NMOS junctions, and the whole node is held to 10 pA at ff_hot. The comparator's own storage nodes are balanced so that their drift cancels.
+     - ``leakage_inn`` at ff_hot in both chopper states, and ``comparator_zero_drift`` over 517 us at ff_hot.
+   * - A4
+     - The auto-zero network around the pinned INN took 7.4 deg of phase margin at ff_hot, and 15 to 21 deg with the switch sizes that A2 and A3 called for.
+     - serious
+     - Removed with the input offset storage. The chopped OTA meets the gain and phase-margin rows in both chopper states, and the output chopper's switches count in Rz's window.
+     - ``ota_gain``, ``ota_phase_margin``, ``ota_gain_chopped``, ``ota_phase_margin_chopped``, and ``ota_zero_left_half_plane`` and ``ota_zero_beyond_gbw`` in both states.
+   * - A5
+     - Thirty 10-bit mismatch frames would add at least 1130 s to CI on 8 cores.
+     - serious
+     - CI judges the cancellation under mismatch at 8 bits, on the same circuit. The 10-bit sweeps are make targets with the 10-bit mode.
+     - ``conversion_mismatch_cancelled``, and CI's wall time in the README.

@@ -13,11 +13,15 @@ with VCM = 1.0 V and VREFN = 0.5 V, so 1 LSB is 1.953 mV at the input. One resis
     VREFN --[S_ref]---+                 |              |                 |
                                         |           [S_mid]--VCM         |
                                VCM --INP|  oleslope_ota  OUT ------------+--> INP  oleslope_comparator  OUT --> CMP
-                                        |   (Miller, Cc + Rz)                INN <- INN (summing node)
+                                        |   (input and output choppers,      INN <- INN (summing node)
+                                        |    Miller, Cc + Rz)                (zeroed by PHI_CZ, strobed under PHI_STB)
+                                        +-- PHI_CHOP
                                 oleslope_bias (beta multiplier, start-up) --> OTA sinks, IBCMP --> comparator bias
-                                oleslope_seq (SystemVerilog): CMP in; PHI_RST PHI_MID PHI_IN PHI_REF out; code[7:0] valid ovf udf
+                                oleslope_seq (SystemVerilog): CMP in; PHI_RST PHI_MID PHI_IN PHI_REF PHI_CZ PHI_STB PHI_CHOP out; code[7:0] valid ovf udf
 
 The comparator's reference input is the summing node INN, not VCM. A supply edge that the Miller OTA passes to OUT also reaches INN through C_int, so it stays common mode at the comparator, and the OTA offset drops out of the threshold. S_rst1 and S_rst2 with S_mid form a T-switch, so the open reset switch facing INN has almost no voltage across it.
+
+Both offsets are cancelled without sampling the summing node. The OTA is chopper-stabilised: an input chopper swaps INN and VCM between the gates of the input pair, and an output chopper swaps which drain drives the mirror's gate line and which drives the second stage, so the loop keeps its sign while the offset of the pair and the mirror changes sign every 8 clocks. INTEGRATE holds 16 whole chop periods, so the offset's charge cancels there exactly. The comparator zeroes while RESET shorts C_int, because its two inputs are then one node whatever the supply does. It stores its offset by output offset storage on capacitor pairs behind its gain stages, and holds that zero for the rest of the frame. Its latch evaluates only while PHI_STB is high, from the last strobe of INTEGRATE to the end of DEINTEGRATE.
 
 ## Results
 
@@ -159,14 +163,17 @@ These are the plan's budgets for the blocks, tighter than the specification, and
 
 Every frame lasts 533 clocks (133.25 us). All logic changes on the rising clock edge and the comparator decides on the falling edge, holding its decision in an SR latch until the next falling edge.
 
-| Frame clocks | Phase | Switches closed |
-|---|---|---|
-| 0 to 19 | RESET | S_rst1, S_rst2 |
-| 20 to 275 | INTEGRATE | S_in, S_mid |
-| 276 to 531 | DEINTEGRATE | S_ref, S_mid, until the first strobe that finds OUT above INN |
-| after the trip | HOLD | S_mid |
+| Frame clocks | Phase | Switches closed | PHI_CZ | PHI_STB | PHI_CHOP |
+|---|---|---|---|---|---|
+| 0 to 18 | RESET, zeroing | S_rst1, S_rst2 | high | low | low |
+| 19 | RESET | S_rst1, S_rst2 | low | low | low |
+| 20 to 275 | INTEGRATE | S_in, S_mid | low | high on clock 275 only | toggles at the start of clocks 28, 36, ..., 268 |
+| 276 to 531 | DEINTEGRATE | S_ref, S_mid, until the first strobe that finds OUT above INN | low | high | toggles at the start of clocks 276, 284, ..., 524 |
+| after the trip, and clock 532 | HOLD | S_mid | low | low from clock 532 | holds |
 
 The count is the number of DEINTEGRATE strobes that still find OUT below INN. The code register, `ovf` and `udf` are written at clock 0 of the next frame with a one-clock `valid` pulse. If all 256 strobes find OUT below INN, the code is 255 with `ovf`. If the last strobe of INTEGRATE has already tripped, VIN lies below VCM, and the code is 0 with `udf`. A low `en` returns the sequencer to RESET and keeps the last code.
+
+PHI_CZ ends one clock before S_rst opens, so the comparator's zero is taken with its inputs shorted and settled. PHI_CHOP flips on rising edges, half a clock from every strobe, and the comparator reads the voltage on C_int, which does not move when the chopper flips. DEINTEGRATE ends at the trip, so up to 8 clocks of the OTA's offset current stay unbalanced, about 0.002 LSB a clock per mV of offset.
 
 ## Ports
 
@@ -179,6 +186,17 @@ The count is the number of DEINTEGRATE strobes that still find OUT below INN. Th
 | clk | in | 4 MHz, 50% duty |
 | rst_n, en | in | asynchronous reset (active low), convert continuously |
 | code[7:0], valid, ovf, udf | out | result, one-clock strobe per frame, out-of-range flags |
+
+The sequencer drives the analog part through these internal phases, all 0 V or VDD and changing on the rising clock edge:
+
+| Phase | Closes or enables |
+|---|---|
+| PHI_RST | S_rst1 and S_rst2 |
+| PHI_MID | S_mid |
+| PHI_IN, PHI_REF | S_in, S_ref |
+| PHI_CZ | the comparator's zeroing switches |
+| PHI_STB | the comparator's latch, gated with the falling clock inside the comparator |
+| PHI_CHOP | the OTA's chopper state (low gives INN on the XM1 side, whose drain drives the mirror's gate line) |
 
 ## Simulation cost
 

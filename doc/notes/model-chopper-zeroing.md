@@ -8,7 +8,7 @@ The OTA's static transfer is taken twice from the core in its follower loop, onc
 
 ## Comparator zeroing and strobe gate
 
-The comparator's threshold is taken after its own zeroing. The deck holds CZ high with the inputs tied for four clocks, drops CZ for one more clock with the inputs still tied, and then raises STB and bisects the threshold on the corner's de-integration ramp. The model stores OUT less INN as PHI_CZ falls and adds it to that threshold, so a zeroing that ends after S_rst opens stores part of the ramp. The threshold then drifts linearly from the end of zeroing at the rate that the deck measures over a hold of 512 clocks without a strobe.
+The comparator's threshold is taken after its own zeroing. The deck holds CZ high with the inputs tied for four clocks, drops CZ for one more clock with the inputs still tied, and then raises STB and bisects the threshold on the corner's de-integration ramp. The model stores OUT less INN as PHI_CZ falls and adds it to that threshold, so a zeroing that ends after S_rst opens stores part of the ramp. The threshold then drifts linearly from the end of zeroing, at the rate that the comparator drift deck measures over 517 us with the preamplifier held 300 mV to the side that INTEGRATE drives it to.
 
 The latch is strobed only on falling clock edges while PHI_STB is high, and CMP holds its last decision otherwise. A strobe while PHI_CZ is high gives X, because the latch then sees equal inputs.
 

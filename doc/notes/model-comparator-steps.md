@@ -1,7 +1,5 @@
-# Comparator drift run on coarse steps
+# Comparator threshold and drift in the model
 
-The comparator's threshold is bisected on a ramp with a 50 ps maximum step, because the latch decides within a nanosecond. A run of 2.45 us costs about 20 s at that step, so a hold of a whole frame before the strobe (512 clocks) would cost about 20 minutes a run.
+The model's comparator threshold is bisected on the corner's de-integration ramp, eight runs of 2.45 us. With the comparator's four gain stages and their storage capacitors a run at a 50 ps maximum step took about 36 s, so the bisection alone took about 5 minutes of one core and the model and logic benches each waited for it. At a 0.2 ns step the threshold at tt read +0.13701 mV, the same as at 50 ps, and the delay 1.08 ns against 1.089 ns, in 84 s (the logic bench's model_comparator deck rerun alone with each step). The comparator's own benches had shown the same agreement at 0.2 ns on the nominal bench and on two mismatch samples, so the bisection runs at 0.2 ns.
 
-With a 1 ns step and nothing else, the latch decided wrongly and the threshold at tt read -0.58 mV against +0.094 mV at 50 ps. Breakpoints every 0.2 ns for 10 ns around each strobe of the ramp bring the step back to tens of picoseconds where the latch decides. The threshold then read between +0.030 and +0.094 mV, depending on where the windows lay, so the coarse runs are still not good enough for the threshold itself.
-
-The drift is therefore taken as the difference of two coarse runs with the same windows, one with no hold and one with a hold of 512 clocks. Both step alike near the strobes, so their step error cancels in the difference. The threshold itself still comes from the 50 ps runs after four clocks of zeroing. At tt, with today's comparator that stores no zero, the coarse runs turned at +0.125 mV after both holds, so the drift read 0 (bisection step 12.5 uV over the hold, `signoff sim signoff/oleslope.toml model --corner tt --samples 0`). At ff_hot they turned at +0.178 and +0.191 mV, one bisection step apart, so the drift read 0.098 V/s (`signoff sim signoff/oleslope.toml model --corner ff_hot --samples 0`). One bisection step is the noise floor of the method. A first version of the drift run, on 10 ns steps with six bisection steps, also read one step (8 uV) at tt. The whole deck takes about 5 minutes of one core.
+The drift was first taken by bisecting again after a hold of 512 clocks, on coarse steps with fine windows at the strobes, and the difference of two such runs. It cost about 5 minutes of one core on the comparator that stored no zero, read one bisection step (12.5 uV) at best, and failed at a 1 ns step, where the latch decided wrongly (-0.58 mV against +0.094 mV). The model now takes the drift from the comparator drift deck instead, which holds the zero for 517 us and refers the change at the latch inputs to the input through the gain ahead of them. It runs in the background beside the other block runs, about 2 minutes, and reads -0.037 mV over 517 us at tt with the preamplifier held at -300 mV (-71 uV/ms).
