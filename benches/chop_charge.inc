@@ -12,7 +12,7 @@ VQHOLD QHOLD 0 pwl(0 1 0.5u 1 0.501u 0)
 
 .control
 set num_threads=1
-echo "chop_charge: flipping CHOP up and back"
+echo "chop_charge: flipping CHOP up and back in the loop"
 run
 
 * find the two flips
@@ -22,11 +22,13 @@ let t_end = tran1.time[length(tran1.time) - 1]
 let q = 1e-12*v(qsum)
 
 * read the charge at the edges of each window
-let at_0 = t_rise - 200n
+* Each state's current is read over the last 500 ns before the next flip,
+* and each flip's window runs from 100 ns before it to that reading.
+let at_0 = t_rise - 600n
 let at_1 = t_rise - 100n
-let at_2 = t_rise - 50n
-let at_3 = t_fall - 150n
-let at_4 = t_fall - 50n
+let at_2 = t_fall - 600n
+let at_3 = t_fall - 100n
+let at_4 = t_end - 600n
 let at_5 = t_end - 100n
 meas tran q_0 find q at=$&at_0
 meas tran q_1 find q at=$&at_1
@@ -34,17 +36,15 @@ meas tran q_2 find q at=$&at_2
 meas tran q_3 find q at=$&at_3
 meas tran q_4 find q at=$&at_4
 meas tran q_5 find q at=$&at_5
-let q_6 = q[length(q) - 1]
 
-* settled current of each state over 100 ns
-let i_low = (q_1 - q_0)/100n
-let i_high = (q_4 - q_3)/100n
-let i_after = (q_6 - q_5)/100n
+* settled current of each state over 500 ns
+let i_low = (q_1 - q_0)/500n
+let i_high = (q_3 - q_2)/500n
+let i_after = (q_5 - q_4)/500n
 
 * charge of each flip less the leakage of the states on either side
-* Each window starts 50 ns before its flip and ends where the next begins.
-let rise_fc = 1e15*(q_4 - q_2 - i_low*50n - i_high*(t_fall - 50n - t_rise))
-let fall_fc = 1e15*(q_6 - q_4 - i_high*50n - i_after*(t_end - t_fall))
+let rise_fc = 1e15*(q_2 - q_1 - i_low*100n - i_high*(at_2 - t_rise))
+let fall_fc = 1e15*(q_4 - q_3 - i_high*100n - i_after*(at_4 - t_fall))
 let net_fc = rise_fc + fall_fc
 echo "chop_charge_rise_fc = $&rise_fc"
 echo "chop_charge_fall_fc = $&fall_fc"
