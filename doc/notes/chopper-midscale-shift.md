@@ -2,8 +2,35 @@
 
 One mid-scale conversion at tt reads 129 with the chopper running and 128 with the core's CHOP tied to VSS, both on the extracted core with schematic blocks (`signoff sim signoff/oleslope.toml conversion --corner tt --samples 0 --at vin_fs=0.5`, and the same deck with CHOP tied low). The error of +1 LSB is within the rows conversion_typical and conversion_corners, but the unchopped converter reads 128.
 
-OUT less INN at the strobes of the two runs differs by a step at every flip and by nothing between flips. A flip up moves it by -0.0445 mV and a flip down by +0.009 mV, at every OUT level of INTEGRATE and DEINTEGRATE (-0.047 and +0.007 mV). On the 15 pF of C_int that is +0.67 fC and -0.14 fC into INN. The part that changes sign with the flip, about 0.40 fC, matches the clocks' coupling to INN and is taken back by the next flip. The rest, about +0.27 fC at every flip, adds up to 0.88 mV (0.64 LSB) by the trip at clock 404.
+## Where the charge comes from
 
-The charge comes from the core itself. A copy of the conversion deck cut at clock 50, with a 0 V ammeter in the core's INN lead and a 1 ns step, reads +0.93 fC into INN at a flip up and -0.12 fC at a flip down. Delaying the output chopper's clocks by about 10 ns behind the input chopper's, in the same copy, gave +0.80 and -0.09 fC, so the load's drains switching while the pair's gates change hands is not the main cause. The shift does not follow the OUT level either.
+The core puts a net charge into INN at every pair of flips in the closed integrator loop. The first chop_charge testbench held INN, VCM and OUT with sources and read -0.008 fC a pair at tt, so it missed this. The testbench now closes the loop through 20 pF of C_int with R_int to X held at VCM, and reads the charge in the core's INN lead. On the extracted core with the 5.5 um input PMOS it gives +0.856 fC a pair at tt, +0.672 fC at ss_cold and +1.088 fC at ff_hot (`signoff sim signoff/oleslope.toml chop_charge --corner tt,ss_cold,ff_hot --samples 0`), so the row chopper_charge is missed. The step of OUT less INN on C_int across the flips gives the same charge within a few percent.
 
-In the loop INN sits 0.079 mV above VCM in both states, and the pair's net depends strongly on that error. The chop_charge testbench at tt gives -0.008 fC a pair of flips with INN and VCM equal, and -0.136 fC with VCM 0.079 mV below INN (OUT held in both). Each flip hands the pair's gates and the charge that the pair holds at that input from one source to the other, which acts like a switched capacitor between INN and VCM. The testbench holds OUT, so it does not reproduce the loop's own response to the flip, and it gives the opposite sign. The remaining mechanism has not been pinned down, and the row chopper_charge does not cover it.
+Two parts add up.
+
+| Part | Scales with | Sign |
+|---|---|---|
+| Switch charge | Width of either device of the input switches | Positive at tt |
+| Drain swap | Drain difference D2 less D1 in the loop, so with the OUT level | Follows INN less VCM |
+
+The first part falls with the input switches' size. With the input PMOS at 5.5, 1 and 0.42 um, the schematic core at tt gives about +0.5, +0.05 and +0.014 fC a pair. A wider NMOS adds charge of the same sign (+0.13 fC with 2 um NMOS and 1 um PMOS), so the two devices of a gate do not cancel.
+
+The second part is the pair's own gate-drain capacitance. In the loop the first stage holds D1 and D2 apart by its share of the second stage's offset, and the output chopper swaps them at every flip. The gate on INN then passes Cgd times that step into INN. At ss_cold with minimum input switches, moving OUT from 0.5 to 1.1 V moved INN less VCM from +0.038 to -0.053 mV and the charge from -0.047 to +0.074 fC a pair, about 0.67 pF of apparent capacitance a flip. Delaying either chopper's clocks by 10 ns against the other changed it little. A capacitor from each gate line to the other side's drain (neutralization) cancels it, because the two drains move by equal and opposite steps.
+
+## Attempts
+
+The limit of the row chopper_charge is 0.02 fC a pair. Three designs were tried on the schematic core and none met it at every corner. The committed core is still the 5.5 um design.
+
+| Attempt | Input switches | Other changes | tt (fC) | ss_cold (fC) | ff_hot (fC) |
+|---|---|---|---|---|---|
+| 1 | NMOS 0.42/0.15, PMOS 0.42/0.35 | none | +0.014 | +0.053 | -0.034 |
+| 2 | as 1 | MIM 1.85 x 1.85 um from G1 to D2 and G2 to D1, always-off PMOS 1/0.35 on INN and INP | +0.012 | -0.049 | -0.007 |
+| 3 | as 1 | as 2 with MIM 1.72 x 1.72 um | +0.011 | -0.019 | -0.037 |
+
+Attempt 1 was run in a separate loop deck of the same form with the PDK's own corner libraries and OUT at 1.0 V. Attempts 2 and 3 were run with `signoff sim signoff/oleslope.toml chop_charge --corner tt,ss_cold,ff_hot --samples 0 --schematic`, with the MIM's side given as a parameter. At ss_cold the result crosses zero near 1.63 um (+0.007 fC) and at ff_hot near 1.9 um, about 0.029 fC for every fF at both corners with opposite signs. With one capacitor for both corners, about -0.028 fC is left at each, which the switch charge at those corners sets.
+
+Attempt 3 also misses the row leakage_inn. The always-off PMOS of 1 um is too small once the input PMOS shrinks, and INN takes -26.3 pA at ff_hot in both states (`signoff sim signoff/oleslope.toml leakage --corner ff_hot --samples 0 --schematic --at chop=0,1`). The core alone gives -17.7 pA, so the always-off PMOS must grow by about 22 pA of junction leakage.
+
+## Next steps
+
+You can take attempt 3 as the starting point. The remaining common part of about -0.028 fC at ss_cold and ff_hot must come down by a third before the neutralization can be tuned between the corners. Break-before-make clocks for the input switches and half-size dummies on the gate side were not tried. The neutralization capacitors must then be drawn symmetrically in the chopper and tuned again on the extracted core, because the extracted coupling from each gate line to the drains adds to both Cgd and the capacitor.

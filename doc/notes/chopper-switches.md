@@ -26,7 +26,7 @@ The signed current into INN from the whole extracted core at ff_hot, with INN an
 
 ## Charge at the flips
 
-The chop_charge testbench holds INN, VCM and OUT at 1.0 V, flips CHOP up at 1 us and back 2 us later, as the sequencer does every 8 clocks, and prints the net charge into INN of the pair of flips (chop_charge_fc) with the leakage of each state taken out. Each flip alone moves about 0.4 fC through the clocks' coupling to INN, which the next flip takes back. The row chopper_charge holds the net within 0.02 fC. Two layout rules keep it there. The G1 and G2 halves of the chopper are mirror images, and the supply tracks VDD_low and VSS_high run between the clock tracks and the lanes.
+The chop_charge testbench closes the integrator loop through 20 pF of C_int, with R_int to X held at VCM and OUT starting at 1.0 V. It flips CHOP up at 1.5 us and back 2 us later, as the sequencer does every 8 clocks, and prints the net charge into the core's INN lead over the pair of flips (chop_charge_fc) with the leakage of each state taken out. Each flip alone moves about 0.4 fC through the clocks' coupling to INN, which the next flip takes back. The row chopper_charge holds the net within 0.02 fC. Two layout rules keep the clocks' share small. The G1 and G2 halves of the chopper are mirror images, and the supply tracks VDD_low and VSS_high run between the clock tracks and the lanes. The loop adds the input switches' own charge and the pair's drain swap, which the note on the mid-scale code with the chopper running describes.
 
 ## Nulling resistor window
 
