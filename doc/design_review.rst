@@ -167,8 +167,8 @@ The drawn core, the model, the logic bench and the flow were read by one reviewe
    * - D6
      - A layout slip that keeps every connection but orders the pair A A B B passes LVS and every row, because ngspice has no gradient model.
      - minor
-     - None in simulation. The layout script names each finger order in one place, and the placement table under Core layout in the README states it, with the chopper switches' order beside it.
-     - No run covers it. The finger orders are read from the script's one list.
+     - None in simulation. The placement table under Core layout in the README states every finger order, the chopper's included. The layout script draws the pair's orders in its wiring steps (lower row B A A B, upper row A B B A) and the bias mirror's from one list, so a change to an order shows in one place of the script.
+     - No run covers it, because no simulation in the kit sees a gradient.
 
 Review of the offset-cancellation plan
 --------------------------------------
