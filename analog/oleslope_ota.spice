@@ -11,18 +11,31 @@ XMTN CHOP VDD CHOPT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0
 XMTP CHOP VSS CHOPT VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * input chopper
-* Every gate touches INN while its pair side is on INN. The PMOS is wide so
-* that its junction leakage into INN at 125 C matches the minimum NMOS's
-* leakage out of INN, with a few pA to spare against S_rst1. Settling the
-* pair's gate at ss_cold takes far less.
+* Minimum gates keep the channel charge at a flip small. At ss_cold the pair's
+* gate still settles to 1% of a 10 mV step in 50 ns, inside the quarter clock.
 XSAN INN CHOPB G1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSAP INN CHOPT G1 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
+XSAP INN CHOPT G1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSBN INP CHOPB G2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSBP INP CHOPT G2 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
+XSBP INP CHOPT G2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSCN INN CHOPT G2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSCP INN CHOPB G2 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
+XSCP INN CHOPB G2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XSDN INP CHOPT G1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSDP INP CHOPB G1 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
+XSDP INP CHOPB G1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* leakage balance
+* The NMOS junctions of the input switches leak out of INN at 125 C, and the
+* open S_rst1 takes more. Four always-off PMOS fingers return it from the
+* n-well and bring INN near 0 pA at ff_hot. Their junctions never switch, so
+* they add no charge at a flip. Each finger has its drain on INN and its
+* source on INP, so that both inputs carry the same junctions. With the gate
+* on VDD the channel is about 1 V beyond cut-off and carries nothing between
+* them. A finger with both ends on one node was tried first, but Magic's
+* extraction gives such a device the junctions of the whole node a second
+* time, which read +36.6 pA against +0.04 pA drawn.
+XLEAKA INN VDD INP VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 as=1.363 ad=1.363 ps=9.98 pd=9.98
+XLEAKB INN VDD INP VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 as=1.363 ad=1.363 ps=9.98 pd=9.98
+XLEAKC INN VDD INP VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 as=1.363 ad=1.363 ps=9.98 pd=9.98
+XLEAKD INN VDD INP VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 as=1.363 ad=1.363 ps=9.98 pd=9.98
 
 * input pair
 * 40 um2 a side, near weak inversion, keeps about 100 fF on INN at the

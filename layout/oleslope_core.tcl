@@ -459,6 +459,30 @@ proc chopper_gate {name x a b nclock pclock wn wp lp {pa {}} {side normal}} {
     chopper_reach ${pclock}_high $xg
 }
 
+# place an always-off PMOS finger centred at x um, its strips on nets left and right, the gate on the VDD rail
+proc chopper_leak {name x left right w} {
+    set y $::chopper_y(leak)
+    set xp [expr {$x - 0.645}]
+    device $name sky130_fd_pr__pfet_01v8_lvt $xp $y w $w l 0.35 nf 1 guard 0 topc 1 botc 0
+    set p_bottom [expr {$y + 0.31}]
+    set p_gate [expr {$p_bottom + $w + 0.205}]
+
+    # drop each strip to its track in metal3
+    # The drops are pushed 0.1 um outward to keep metal3 spacing.
+    set y_via [expr {$p_bottom - 0.19}]
+    foreach {net strip drop} [list $left [expr {$xp + 0.325}] [expr {$xp + 0.225}] $right [expr {$xp + 0.965}] [expr {$xp + 1.065}]] {
+        rect m1 [expr {$strip - 0.115}] [expr {$p_bottom - 0.35}] [expr {$strip + 0.115}] $p_bottom
+        via1_at $drop $y_via
+        via2_at $drop $y_via
+        rect m3 [expr {$drop - 0.19}] $::chopper_track($net) [expr {$drop + 0.19}] $y_via
+        via2_at $drop $::chopper_track($net)
+        chopper_reach $net $drop
+    }
+
+    # tie the gate to the rail
+    rect m1 [expr {$xp + 0.49}] $p_gate [expr {$xp + 0.8}] $::chopper_y(rail)
+}
+
 # note that a track reaches x
 proc chopper_reach {net x} {
     lappend ::chopper_x($net) $x
@@ -480,6 +504,8 @@ proc draw_chopper {x0 W H} {
     # assign tracks
     set ::chopper_y(nmos) 4.2
     set ::chopper_y(pmos) 19.2
+    set ::chopper_y(leak) 22.3
+    set ::chopper_y(rail) [expr {$H - 1.4}]
     array set ::chopper_track {
         CHOP_low 1.9 CHOPT_low 2.5 CHOPB_low 3.1 VDD_low 3.7
         INP 10.6 INN 11.2 CHOP 11.8 VSS 12.4 CHOPB 13.0 VDD 13.6 CHOPT 14.2 DIODE 14.8 STAGE1 15.4
@@ -522,11 +548,24 @@ proc draw_chopper {x0 W H} {
         XOB D2 STAGE1 CHOPB CHOPT mirror
     } {
         if {[string match XS* $name]} {
-            chopper_gate $name $x $a $b $nclock $pclock 0.42 5.5 0.35 {} $side
+            chopper_gate $name $x $a $b $nclock $pclock 0.42 0.42 0.35 {} $side
         } else {
             chopper_gate $name $x $a $b $nclock $pclock 1 2 0.35 {} $side
         }
         set x [expr {$x + 2.0}]
+    }
+
+    # place the leakage fingers above the input switches
+    # Each finger has one strip on INN and one on INP, so that the two inputs
+    # carry the same junctions. The G2 side is the mirror image of the G1 side.
+    set axis [expr {$x0 + 9.365}]
+    foreach {name offset left right} {
+        XLEAKA 3.9 INN INP
+        XLEAKB 1.9 INN INP
+        XLEAKC -1.9 INP INN
+        XLEAKD -3.9 INP INN
+    } {
+        chopper_leak $name [expr {$axis - $offset}] $left $right 4.7
     }
 
     # place the clock inverter and its matching pass gate
