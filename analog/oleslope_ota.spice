@@ -11,16 +11,18 @@ XMTN CHOP VDD CHOPT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0
 XMTP CHOP VSS CHOPT VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * input chopper
-* Minimum gates keep the channel charge at a flip small. At ss_cold the pair's
-* gate still settles to 1% of a 10 mV step in 50 ns, inside the quarter clock.
+* Small gates keep the channel charge at a flip small. The 0.5 um PMOS is the
+* narrowest that settles the pair's gate to 1% of a 10 mV step within the
+* quarter clock of 62.5 ns at ss_cold, 57 ns on the extracted core. At 0.42 um
+* the rising gate took 64.5 ns.
 XSAN INN CHOPB G1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSAP INN CHOPT G1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAP INN CHOPT G1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XSBN INP CHOPB G2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSBP INP CHOPT G2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBP INP CHOPT G2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XSCN INN CHOPT G2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSCP INN CHOPB G2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSCP INN CHOPB G2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XSDN INP CHOPT G1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSDP INP CHOPB G1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSDP INP CHOPB G1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * leakage balance
 * The NMOS junctions of the input switches leak out of INN at 125 C, and the

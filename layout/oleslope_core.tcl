@@ -548,7 +548,7 @@ proc draw_chopper {x0 W H} {
         XOB D2 STAGE1 CHOPB CHOPT mirror
     } {
         if {[string match XS* $name]} {
-            chopper_gate $name $x $a $b $nclock $pclock 0.42 0.42 0.35 {} $side
+            chopper_gate $name $x $a $b $nclock $pclock 0.42 0.5 0.35 {} $side
         } else {
             chopper_gate $name $x $a $b $nclock $pclock 1 2 0.35 {} $side
         }
