@@ -4,25 +4,37 @@ The OTA chops its input pair and its mirror load with PHI_CHOP (port CHOP). The 
 
 | Switch | Joins | Closed at | NMOS (W/L um) | PMOS (W/L um) |
 |---|---|---|---|---|
-| XSA | INN to G1 | CHOP = 0 | 0.42/0.15 | 5.5/0.35 |
-| XSB | INP to G2 | CHOP = 0 | 0.42/0.15 | 5.5/0.35 |
-| XSC | INN to G2 | CHOP = 1 | 0.42/0.15 | 5.5/0.35 |
-| XSD | INP to G1 | CHOP = 1 | 0.42/0.15 | 5.5/0.35 |
+| XSA | INN to G1 | CHOP = 0 | 0.42/0.15 | 0.5/0.35 |
+| XSB | INP to G2 | CHOP = 0 | 0.42/0.15 | 0.5/0.35 |
+| XSC | INN to G2 | CHOP = 1 | 0.42/0.15 | 0.5/0.35 |
+| XSD | INP to G1 | CHOP = 1 | 0.42/0.15 | 0.5/0.35 |
 | XOA | D1 to DIODE | CHOP = 0 | 1/0.15 | 2/0.35 |
 | XOB | D2 to STAGE1 | CHOP = 0 | 1/0.15 | 2/0.35 |
 | XOC | D2 to DIODE | CHOP = 1 | 1/0.15 | 2/0.35 |
 | XOD | D1 to STAGE1 | CHOP = 1 | 1/0.15 | 2/0.35 |
 
+Four always-off PMOS fingers (XLEAKA to XLEAKD, pfet_01v8_lvt 4.7/0.35) balance the leakage of INN. Each has its gate and body on VDD, its drain on INN and its source on INP.
+
 ## Input switches and leakage
 
-Each pair gate is on INN for half the time, so all four input switches are the same gate, and INN always carries four NMOS and four PMOS junctions of them. The NMOS is the smallest nfet_01v8_lvt. The PMOS is made 5.5 um wide so that its junction leakage into INN at 125 C slightly exceeds the NMOS's leakage out of INN, because the open S_rst1 takes about 8.6 pA out of INN. Settling does not set the size. After a flip with 10 mV between INN and VCM, the pair's gates settle within 1% in 5.5 ns at ss_cold, against a quarter clock of 62.5 ns (extracted core, INN, VCM and OUT held by sources).
+Each pair gate is on INN for half the time, so all four input switches are the same gate, and INN always carries two NMOS and two PMOS junctions of them. The switches are kept small because their channel charge reaches INN at every flip. The NMOS is the smallest nfet_01v8_lvt. The PMOS of 0.5 um is the narrowest that settles the pair's gate within a quarter clock (62.5 ns) at ss_cold. After a flip with 10 mV between INN and VCM, the slower of the two gates settles within 1% as listed below (extracted core at ss_cold, INN, VCM and OUT held by sources, a short deck outside the signoff configuration).
 
-The signed current into INN from the whole extracted core at ff_hot, with INN and VCM at 1.0 V, is listed below. It is the same with OUT held at 1.0 V and with OUT free on 10 pF.
+| Input PMOS (um) | Gate rising | Gate falling |
+|---|---|---|
+| 0.42 | 64.5 ns | 49.3 ns |
+| 0.5 | 56.9 ns | 39.3 ns |
+| 0.6 | 50.5 ns | 31.3 ns |
 
-| State | Into INN at ff_hot |
-|---|---|
-| CHOP = 0 | +3.75 pA |
-| CHOP = 1 | +3.75 pA |
+The 0.42 um and 0.5 um rows come from their own layouts. The 0.6 um row is the 0.5 um extraction with the four input PMOS widened.
+
+The small switches no longer balance the leakage of INN at 125 C, where the NMOS junctions and the open S_rst1 take current out of the node. The leakage fingers return it from the n-well. Their junctions never switch, so they add no charge at a flip. A finger has one junction on INN and one on INP, so the two inputs carry the same junctions. Its gate is on VDD, about 1 V above the channel, so no current flows between INN and INP. The fingers are placed above the input switches' PMOS row, each between two of the switches' clock connections. Two are on the G1 side, with the strip on INN to the left, and their mirror images are on the G2 side. Each strip drops to its track in metal3.
+
+The signed current into INN at ff_hot is listed below (`signoff sim signoff/oleslope.toml leakage --corner ff_hot --samples 0 --at chop=0,1`, extracted core).
+
+| State | Core into INN | S_rst1 | Whole node |
+|---|---|---|---|
+| CHOP = 0 | +9.07 pA | -8.59 pA | +0.48 pA |
+| CHOP = 1 | +9.07 pA | -8.59 pA | +0.48 pA |
 
 ## Charge at the flips
 
