@@ -60,4 +60,4 @@ The OTA and Rz figures differ between the two chopper states by less than 0.1 de
 
 ## Next steps
 
-You can take attempt 4 as the starting point for neutralization. The drain swap at ss_cold and ff_hot has opposite signs, as the MIM of attempts 2 and 3 moves them, so a capacitor of a few fF from each gate line to the other side's drain is expected to bring both corners in. It must be drawn symmetrically in the chopper and tuned on the extracted core, because the extracted coupling from each gate line to the drains adds to both Cgd and the capacitor. Break-before-make clocks for the input switches and half-size dummies on the gate side were not tried.
+You can take attempt 4 as the starting point for neutralization. On its schematic, MIM capacitors from G1 to D2 and G2 to D1 of 1.5, 1.8 and 2.1 um a side give +0.027, -0.037 and -0.111 fC at ss_cold and -0.074, -0.011 and +0.064 fC at ff_hot (`signoff sim signoff/oleslope.toml chop_charge --corner ss_cold,ff_hot --samples 0 --schematic --at cnw=1.5,1.8,2.1`, with the side as a parameter in a scratch copy of the OTA). Near 1.75 um both corners are within about 0.03 fC, as in attempt 3. It must be drawn symmetrically in the chopper and tuned on the extracted core, because the extracted coupling from each gate line to the drains adds to both Cgd and the capacitor. Break-before-make clocks for the input switches and half-size dummies on the gate side were not tried.
