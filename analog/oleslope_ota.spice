@@ -25,15 +25,12 @@ XSDN INP CHOPT G1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1
 XSDP INP CHOPB G1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * leakage balance
-* The NMOS junctions of the input switches leak out of INN at 125 C, and the
-* open S_rst1 takes more. Four always-off PMOS fingers return it from the
-* n-well and bring INN near 0 pA at ff_hot. Their junctions never switch, so
-* they add no charge at a flip. Each finger has its drain on INN and its
-* source on INP, so that both inputs carry the same junctions. With the gate
-* on VDD the channel is about 1 V beyond cut-off and carries nothing between
-* them. A finger with both ends on one node was tried first, but Magic's
-* extraction gives such a device the junctions of the whole node a second
-* time, which read +36.6 pA against +0.04 pA drawn.
+* Four always-off PMOS fingers return the leakage of the NMOS junctions and
+* the open S_rst1 from the n-well, which brings INN near 0 pA at ff_hot with no
+* charge at a flip. Each has its drain on INN and its source on INP, so both
+* inputs carry the same junctions, and its gate on VDD holds the channel 1 V
+* beyond cut-off. A finger with both ends on one node is not used, because
+* Magic extracts it with the whole node's junctions a second time.
 XLEAKA INN VDD INP VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 as=1.363 ad=1.363 ps=9.98 pd=9.98
 XLEAKB INN VDD INP VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 as=1.363 ad=1.363 ps=9.98 pd=9.98
 XLEAKC INN VDD INP VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 as=1.363 ad=1.363 ps=9.98 pd=9.98
