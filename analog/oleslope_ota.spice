@@ -11,18 +11,30 @@ XMTN CHOP VDD CHOPT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0
 XMTP CHOP VSS CHOPT VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * input chopper
-* Every gate touches INN while its pair side is on INN. The PMOS is wide so
-* that its junction leakage into INN at 125 C matches the minimum NMOS's
-* leakage out of INN, with a few pA to spare against S_rst1. Settling the
-* pair's gate at ss_cold takes far less.
+* Small gates keep the channel charge at a flip small. The 0.5 um PMOS is the
+* narrowest that settles the pair's gate to 1% of a 10 mV step within the
+* quarter clock of 62.5 ns at ss_cold, 57 ns on the extracted core. At 0.42 um
+* the rising gate took 64.5 ns.
 XSAN INN CHOPB G1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSAP INN CHOPT G1 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
+XSAP INN CHOPT G1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XSBN INP CHOPB G2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSBP INP CHOPT G2 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
+XSBP INP CHOPT G2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XSCN INN CHOPT G2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSCP INN CHOPB G2 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
+XSCP INN CHOPB G2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XSDN INP CHOPT G1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSDP INP CHOPB G1 VDD sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 as=1.595 ad=1.595 ps=11.58 pd=11.58
+XSDP INP CHOPB G1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* leakage balance
+* Four always-off PMOS fingers return the leakage of the NMOS junctions and
+* the open S_rst1 from the n-well, which brings INN near 0 pA at ff_hot with no
+* charge at a flip. Each has its drain on INN and its source on INP, so both
+* inputs carry the same junctions, and its gate on VDD holds the channel 1 V
+* beyond cut-off. A finger with both ends on one node is not used, because
+* Magic extracts it with the whole node's junctions a second time.
+XLEAKA INN VDD INP VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 as=1.363 ad=1.363 ps=9.98 pd=9.98
+XLEAKB INN VDD INP VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 as=1.363 ad=1.363 ps=9.98 pd=9.98
+XLEAKC INN VDD INP VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 as=1.363 ad=1.363 ps=9.98 pd=9.98
+XLEAKD INN VDD INP VDD sky130_fd_pr__pfet_01v8_lvt w=4.7 l=0.35 as=1.363 ad=1.363 ps=9.98 pd=9.98
 
 * input pair
 * 40 um2 a side, near weak inversion, keeps about 100 fF on INN at the
