@@ -48,24 +48,29 @@ ripple-sweep: build
 	done
 
 # Run each block's shortest bench at the crossing corners, the OTA in both chopper states (outside CI)
+# Every command runs even after a row misses, and the target fails at the end if any did.
 JOBS ?= 2
 CROSSINGS := ff_low_hot,ss_hot,ff_cold,tt_high,tt_low
 crossings: build
+	status=0; \
 	$(SIGNOFF) sim sweeps/crossings.toml reference comparator comparator_zero switch chop_charge --corner $(CROSSINGS) \
-	    -j $(JOBS) --out build/crossings/blocks
+	    -j $(JOBS) --out build/crossings/blocks || status=1; \
 	$(SIGNOFF) sim sweeps/crossings.toml ota rz leakage --corner $(CROSSINGS) -j $(JOBS) --at chop=0,1 \
-	    --out build/crossings/chopper
+	    --out build/crossings/chopper || status=1; \
 	$(SIGNOFF) sim sweeps/crossings.toml startup --corner $(CROSSINGS) -j $(JOBS) --at ramp_s=1e-6,1e-2 \
-	    --out build/crossings/startup
+	    --out build/crossings/startup || status=1; \
 	$(SIGNOFF) sim sweeps/crossings.toml conversion --corner $(CROSSINGS) -j $(JOBS) --samples 0 --at vin_fs=0.5 \
-	    --out build/crossings/conversion
+	    --out build/crossings/conversion || status=1; \
+	exit $$status
 
 # Run the OTA and comparator offsets over the mismatch set, and a second draw of 40 conversions (outside CI)
 mismatch-split: build
+	status=0; \
 	$(SIGNOFF) sim sweeps/mismatch.toml ota_offset comparator_offset --corner tt --samples 30 -j $(JOBS) \
-	    --out build/mismatch-split
+	    --out build/mismatch-split || status=1; \
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 40 --seed 7 -j $(JOBS) --at vin_fs=0.25 \
-	    --out build/mismatch-split/second-draw
+	    --out build/mismatch-split/second-draw || status=1; \
+	exit $$status
 
 # Run the model over every code at the three corners (outside CI)
 linearity: build

@@ -188,12 +188,12 @@ The plan first stored the OTA's offset on a 5 pF capacitor in series with its in
      - With the OTA's offset sampled on a series capacitor, a 50 mV ripple edge 125 ns before the sample opens leaves 2.3 to 6.1 mV on the summing node for the whole frame, 1.8 to 4.6 LSB.
      - critical
      - The OTA is chopped, which samples nothing. The comparator zeroes while S_rst1 and S_rst2 short C_int, so its two inputs are one node whatever the supply does, and PHI_CZ ends one clock before S_rst opens.
-     - ``supply_ripple`` and its project rows on the new circuit, and ``supply_ripple_zeroing`` with a ripple edge ending 62.5, 125 and 250 ns before PHI_CZ ends, at tt and ss_cold.
+     - ``supply_ripple`` and its project rows on the new circuit, and ``supply_ripple_zeroing`` with a ripple edge ending 62.5, 125 and 250 ns before PHI_CZ ends, at tt and ss_cold. The zeroing holds at 62.5 and 125 ns. At 250 ns every ripple edge also ends on a chopper flip, and the chopper's sampling of INN (the design note on chopper flips that follow a supply edge) moves the code by +4 to +6 LSB, so that row, ``supply_ripple_chop_flip`` and ``supply_ripple_alignment`` stand in ``signoff/pending``.
    * - A2
      - The sampling switch's charge on 5 pF was three to six times the offset budget.
      - serious
      - Removed with the input offset storage. The chopper's net charge into INN over a pair of flips has its own budget of 0.02 fC.
-     - ``chopper_charge`` at every corner.
+     - ``chopper_charge`` at every corner, in the closed integrator loop. It is missed (up to 0.26 fC a pair against 0.02 fC) and stands in ``signoff/pending`` with its attempts.
    * - A3
      - Leakage into the stored node drifted the offset by 1.0 mV over a 10-bit frame at ff_hot, and the stored node's switches alone spent the leakage budget into INN.
      - serious
@@ -202,7 +202,7 @@ The plan first stored the OTA's offset on a 5 pF capacitor in series with its in
    * - A4
      - The auto-zero network around the pinned INN took 7.4 deg of phase margin at ff_hot, and 15 to 21 deg with the switch sizes that A2 and A3 called for.
      - serious
-     - Removed with the input offset storage. The chopped OTA meets the gain and phase-margin rows in both chopper states, and the output chopper's switches count in Rz's window.
+     - Removed with the input offset storage. The chopped OTA meets the gain and phase-margin rows in both chopper states. The output chopper's switches sit between the first stage's drains and STAGE1, in series with the pair's current, so the rz rows read the branch at STAGE1, where Rz and the second stage's gate hang, and the switches' Ron adds nothing to Rz's window.
      - ``ota_gain``, ``ota_phase_margin``, ``ota_gain_chopped``, ``ota_phase_margin_chopped``, and ``ota_zero_left_half_plane`` and ``ota_zero_beyond_gbw`` in both states.
    * - A5
      - Thirty 10-bit mismatch frames would add at least 1130 s to CI on 8 cores.

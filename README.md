@@ -83,7 +83,7 @@ The ripple bench also prints the ripple's own share of OUT less INN at the first
 
 ![oleslope_core layout](doc/oleslope_core.png)
 
-The core is drawn by one Tcl script for Magic, layout/oleslope_core.tcl, which `make layout` runs into build/gds/oleslope_core.gds, and `make layout-plot` redraws the picture above. It measures 145.6 um by 32.6 um (4746 um2). The bias (left) and the OTA (right) are two cells with a VSS rail along the bottom and a VDD rail along the top, joined through a 6 um channel that carries NBIAS in metal2 and takes IBCMP down to the bottom edge in metal3. Every device comes from the PDK's own generators, and every wire is plain paint.
+The core is drawn by one Tcl script for Magic, layout/oleslope_core.tcl, which `make layout` runs into build/gds/oleslope_core.gds, and `make layout-plot` redraws the picture above. It measures 171.8 um by 32.6 um (5600 um2). The bias (left) and the OTA (right) are two cells with a VSS rail along the bottom and a VDD rail along the top, joined through a 6 um channel that carries NBIAS in metal2 and takes IBCMP down to the bottom edge in metal3. Every device comes from the PDK's own generators, and every wire is plain paint.
 
 | Block | Placement |
 |---|---|
@@ -93,12 +93,13 @@ The core is drawn by one Tcl script for Magic, layout/oleslope_core.tcl, which `
 | Bias NMOS pair XMN1, XMN2A to D | one row B B A B B of 10 um fingers with a dummy at each end, p-tap guard ring |
 | RS, Rz | res_high_po at the generator's widths, nine 1.41 um segments and one 0.69 um strip |
 | Cc | one 25 um by 25 um cap_mim_m3_1, top plate on CZ |
+| OTA choppers | one column at the OTA's right end, beside the pair and the mirror, its G1 and D1 half mirrored into its G2 and D2 half: input switches XSA to XSD and output switches XOA to XOD as transmission gates, leakage fingers XLEAKA to XLEAKD above the input switches' PMOS row, clock tracks CHOPT and CHOPB shielded from the signal lanes by VDD and VSS tracks |
 
 The schematic lists every drawn finger as its own device, because the PDK's models are binned by finger width (see the design note on core finger binning). A planted fault in tests/faults takes one drain of the cross-quad to the wrong bus, and LVS catches it.
 
 ## Real-number model
 
-model/oleslope_analog_model.sv models the analog part between the sequencer's switch phases and CMP, and model/oleslope_model.sv joins it to rtl/oleslope_seq.sv, so the model and the transistors run one sequencer. Between clock edges the voltage on C_int moves by the current through R_int and the closed input switch, (VIN - INN) / (R_int + Ron(S_in, VIN)) in INTEGRATE and (VREFN - INN) / (R_int + Ron(S_ref)) in DEINTEGRATE, plus the leakage into INN. INN follows OUT through the OTA's static transfer, so the OTA's offset and its finite gain over OUT both act on the current, and OUT stays at the table's end where the OTA runs out of swing. RESET discharges C_int through S_rst1 and S_rst2 and leaves its measured step as it ends. R_int's current follows each switch change late by its own delay. The comparator compares OUT with INN on the falling edge against its threshold on the de-integration ramp and answers after its delay.
+model/oleslope_analog_model.sv models the analog part between the sequencer's switch phases and CMP, and model/oleslope_model.sv joins it to rtl/oleslope_seq.sv, so the model and the transistors run one sequencer. Between clock edges the voltage on C_int moves by the current through R_int and the closed input switch, (VIN - INN) / (R_int + Ron(S_in, VIN)) in INTEGRATE and (VREFN - INN) / (R_int + Ron(S_ref)) in DEINTEGRATE, plus the leakage into INN with its sign (current into INN counts positive, taken for each chopper state). INN follows OUT through the OTA's static transfer, one table for each chopper state, so the OTA's offset changes with PHI_CHOP as the chopped OTA's does, and its finite gain over OUT acts on the current. OUT stays at the table's end where the OTA runs out of swing. RESET discharges C_int through S_rst1 and S_rst2 and leaves its measured step as it ends. R_int's current follows each switch change late by its own delay. The comparator stores OUT less INN as PHI_CZ falls, so a zeroing that ends after S_rst opens keeps part of the ramp. It strobes only while PHI_STB is high, compares OUT with INN on the falling edge against its threshold after zeroing, which drifts from the end of zeroing at the measured rate, and answers after its delay. The model leaves out the chopper's charge at each flip, which the chopper_charge row holds apart.
 
 The model bench (`model`) takes every parameter from block runs at the corner of the row, with the cells that signoff gives it, and then runs the model over every code and two transistor conversions. R_int is scaled by the body coefficients of res_xhigh_po (tc1 = -1.47e-3 - 5e-7 rs per kelvin, tc2 = 2.7e-6, tnom 25 C), which ngspice drops. Its parameters in CI's run of commit e50ba3e were:
 
@@ -114,7 +115,7 @@ The model bench (`model`) takes every parameter from block runs at the corner of
 | Comparator threshold on the de-integration ramp | +0.094 mV | +0.062 mV | +0.147 mV | bisection on a ramp of the corner's slope after low decisions, bias from the core |
 | Comparator delay at that threshold | 0.97 ns | 1.52 ns | 0.87 ns | same |
 
-The sequencer's own bench (`logic`, tests/logic/) converts 54 frames around the same model at tt, codes across the range, 0 and 255, both out-of-range inputs, `en` dropped and raised and `rst_n` asserted in the middle of a frame. It checks every code, flag, `valid` pulse and switch phase against the count that the model's parameters predict from the charge balance, with each input at the centre of its code. The reset test holds `rst_n` low for four clocks, releases it, and counts the output bits that are X or Z at every clock edge from then on, over seven frames with a second reset in the middle of one and CMP driven by the test to reach both flags and every code bit. Both run in Icarus 13.
+The sequencer's own bench (`logic`, tests/logic/) converts 54 frames around the same model at tt, codes across the range, 0 and 255, both out-of-range inputs, `en` dropped and raised and `rst_n` asserted in the middle of a frame. It checks every code, flag, `valid` pulse and switch phase, PHI_CZ, PHI_STB and PHI_CHOP on every clock, and INTEGRATE's 128 clocks in each chopper state, against the count that the model's parameters predict from the charge balance, with each input at the centre of its code. The reset test holds `rst_n` low for four clocks, releases it, and counts the output bits that are X or Z at every clock edge from then on, over seven frames with a second reset in the middle of one and CMP driven by the test to reach both flags and every code bit, on all 18 outputs with the three new phases. Both run in Icarus 13.
 
 The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd by flow/config.mk and flow/oleslope_seq.sdc (`flow` bench, or `make flow` into build/flow). The SDC sets the 4 MHz clock and a 5% derate, takes `cmp` 125 to 185 ns after the rising edge (the comparator's latch changes after the falling edge, within its 60 ns decision budget), and constrains every output. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, and a hook at its end writes each corner's worst slack, which the bench reads beside the detailed router's violation report. The routed block holds 221 cells on about 71 um by 71 um.
 
