@@ -25,28 +25,28 @@ Both offsets are cancelled without sampling the summing node. The OTA is chopper
 
 ## Results
 
-Every figure below comes from `make test`, which runs `signoff run` on signoff/oleslope.toml and on signoff/oleslope_core.toml, as CI does on every landing. The core (reference and OTA) is drawn, and every row that simulates it runs its extraction from Magic, with capacitance only. The comparator, switches and RC are simulated from their schematics, with junction areas and estimated wire loads. The real-number model takes its parameters from block runs at the same corner, and the sequencer is checked in Icarus and taken through OpenROAD. The Source column says which. The last run, CI's run of commit e50ba3e on a clean clone, ended `SIGNOFF PASS` on signoff/oleslope.toml, with every row met and all four planted faults caught, and `SIGNOFF PASS` on signoff/oleslope_core.toml. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its worst figure, corner and source, generated from that run.
+Every figure below comes from `make test`, which runs `signoff run` on signoff/oleslope.toml and on signoff/oleslope_core.toml, as CI does on every landing. The core (reference and OTA with its choppers) is drawn, and every row that simulates it runs its extraction from Magic, with capacitance only. The comparator, switches and RC are simulated from their schematics, with junction areas and estimated wire loads. The real-number model takes its parameters from block runs at the same corner, and the sequencer is checked in Icarus and taken through OpenROAD. The Source column says which. The last run, CI's run of commit bcd8516 on a clean clone, ended `SIGNOFF OPEN` on signoff/oleslope.toml, with every locked row met, all five planted faults caught and four project rows missed, each of which stands in `signoff/pending` (below), and `SIGNOFF PASS` on signoff/oleslope_core.toml. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its worst figure, corner and source, generated from that run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | conversion_typical | within 1 LSB | 0 LSB at 0.25, 0.5 and 0.75 of full scale | tt | extracted core, schematic blocks |
-| conversion_corners | within 2 LSB | 0 LSB at all nine points | tt, ss_cold, ff_hot | same |
-| conversion_mismatch | within 5 LSB | -3 to +5 LSB over 30 fixed-seed samples, sigma 2.04 LSB | tt, 0.25 of full scale | same |
-| supply_ripple | within 1 LSB | 0 LSB at 0, 62.5, 125 and 187.5 ns | tt, ss_cold, ff_hot | same |
+| conversion_corners | within 2 LSB | 0 to +1 LSB at the nine points (+1 at ss_cold at 0.75 of full scale) | tt, ss_cold, ff_hot | same |
+| conversion_mismatch | within 5 LSB | 0 LSB in all 30 fixed-seed samples | tt, 0.25 of full scale | same |
+| supply_ripple | within 1 LSB | -1 to 0 LSB at 0, 62.5, 125 and 187.5 ns (-1 at ss_cold at 62.5 and 187.5 ns) | tt, ss_cold, ff_hot | same |
 | reference_line | at most 3% | 0.95% to 1.34% (worst at ss_cold, -40 C) | each corner at -40, 27 and 125 C | extracted core |
 | startup | at least 1 uA | 2.84 to 5.71 uA | ramps of 1 us, 100 us and 10 ms, each corner | extracted core |
 | startup_release | at most 1% | below 2e-9 % | same | extracted core |
-| ota_gain | at least 60 dB | 70.6 to 77.5 dB over OUT of 0.35 to 1.1 V (worst at ff_hot, 0.35 V) | each corner | extracted core, schematic comparator load |
-| ota_phase_margin | at least 55 deg | 61.5 to 76.9 deg, integrate and reset loops (worst at ff_hot) | each corner | extracted core, schematic loads |
-| supply_current | at most 200 uA | 72.5 uA (55.6 uA at ss_cold, 105.2 uA at ff_hot, not judged) | tt, mid-scale | extracted core, schematic blocks |
+| ota_gain | at least 60 dB | 70.4 to 77.5 dB over OUT of 0.35 to 1.1 V (worst at ff_hot, 0.35 V) | each corner | extracted core, schematic comparator load |
+| ota_phase_margin | at least 55 deg | 58.5 to 63.1 deg, integrate and reset loops (worst at ff_hot) | each corner | extracted core, schematic loads |
+| supply_current | at most 200 uA | 88.0 uA | tt, mid-scale | extracted core, schematic blocks |
 | inl | at most 1 LSB | 0 to 0.06 LSB over every code, 16 VIN steps a code, so the sweep resolves 1/16 LSB | each corner | model |
 | inl_stretch | at most 0.5 LSB | same | each corner | model |
-| model_agreement | within 1 LSB | 0 LSB, model and transistors both 128 at mid-scale | each corner | model against extracted core, schematic blocks |
-| logic_bench | 0 failures | 0 over 54 frames (codes, 0 and 255, both flags, `en` and `rst_n` mid-frame) | tt | RTL in Icarus, with the model |
+| model_agreement | within 1 LSB | 0 LSB at tt and ff_hot (both 128), -1 LSB at ss_cold (model 128, transistors 129) | each corner | model against extracted core, schematic blocks |
+| logic_bench | 0 failures | 0 over 54 frames (codes, 0 and 255, both flags, `en` and `rst_n` mid-frame, the three new phases on every clock) | tt | RTL in Icarus, with the model |
 | logic_reset | 0 unknown outputs | 0 | tt | RTL in Icarus |
 | flow_routing | 0 violations | 0 | slow and fast Liberty | routed sequencer (OpenROAD) |
-| flow_setup | at least 0 ns | 62.86 ns (slow corner, through `cmp`) | slow and fast, 5% derate | same |
-| flow_hold | at least 0 ns | 0.29 ns (fast corner) | slow and fast, 5% derate | same |
+| flow_setup | at least 0 ns | 63.43 ns | slow and fast, 5% derate | same |
+| flow_hold | at least 0 ns | 0.28 ns | slow and fast, 5% derate | same |
 
 The core's own configuration judges the drawn core alone:
 
@@ -60,24 +60,37 @@ The project adds rows of its own from its design reviews:
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| supply_ripple_alignment | within 1 LSB | 0 LSB with the ripple at 375, 625 and 875 ns | each corner | extracted core, schematic blocks |
+| supply_ripple_alignment | within 1 LSB | **-2 LSB at ss_cold with the ripple at 375 ns (open)**, -1 to +1 LSB elsewhere | each corner | extracted core, schematic blocks |
 | supply_ripple_offset | within 1 LSB | 0 LSB with VIN 0.4 LSB below mid-scale | ss_cold | same |
 | supply_ripple_edge_before_strobe | within 1 LSB | 0 LSB with each ripple edge ending 5 ns before a strobe | tt, ss_cold | same |
 | conversion_full_scale_hot | within 2 LSB | +0.12 LSB at 0.98 of full scale | ff_hot | same |
-| ota_zero_left_half_plane | gm2 Rz Cc over the whole Miller capacitance at least 1 | 1.65 to 2.47 | each corner | extracted core |
-| ota_zero_beyond_gbw | 2.2 Rz Cc times the unity-gain frequency at most 1 | 0.66 to 0.73 | each corner | extracted core |
+| conversion_mismatch_cancelled | within 1 LSB | 0 LSB in all 30 fixed-seed samples | tt, 0.25 of full scale | same |
+| supply_ripple_zeroing | within 1 LSB | 0 LSB with an edge ending 62.5 and 125 ns before PHI_CZ ends, **+6 LSB at tt and +4 at ss_cold at 250 ns (open)** | tt, ss_cold | same |
+| supply_ripple_chop_flip | within 1 LSB | 0 LSB with a rising edge starting on each flip, **+6 LSB at tt and +4 at ss_cold with a falling edge ending on each flip (open)** | tt, ss_cold | same |
+| ota_zero_left_half_plane | gm2 Rz Cc over the whole Miller capacitance at least 1 | 1.65 to 2.47, both chopper states | each corner | extracted core |
+| ota_zero_beyond_gbw | 2.2 Rz Cc times the unity-gain frequency at most 1 | 0.66 to 0.72, both chopper states | each corner | extracted core |
+| ota_gain_chopped | at least 60 dB | 70.4 to 77.5 dB with PHI_CHOP high | each corner | extracted core, schematic comparator load |
+| ota_phase_margin_chopped | at least 55 deg | 58.5 to 63.1 deg with PHI_CHOP high | each corner | extracted core, schematic loads |
+| chopper_charge | within 0.02 fC | **+0.028 fC at tt, +0.240 fC at ss_cold, -0.264 fC at ff_hot a pair of flips (open)** | each corner | extracted core in the closed integrator loop |
+| leakage_inn | within 10 pA | +0.48 pA into INN in both chopper states | ff_hot | extracted core, schematic S_rst1 and comparator |
 | switch_ron_difference | at most 2 kOhm | 0.32 to 0.88 kOhm | each corner | schematic |
 | switch_ron_reset | at most 10 kOhm | 0.48 to 5.10 kOhm | each corner | schematic |
 | switch_ron_reset_sweep | at most 10 kOhm | 0.78 to 6.35 kOhm | each corner | schematic |
 | switch_leakage_inn | at most 50 pA | 0.20 to 8.59 pA | each corner | schematic |
 | switch_leakage_x | at most 50 pA | 0.20 to 15.2 pA | each corner | schematic |
-| comparator_offset | within 0.2 mV | -0.016 mV (the search's step is 0.03 mV) | each corner | schematic, bias from the extracted core |
-| comparator_step_error | at most 0.5 mV | 0 mV | each corner | same |
-| comparator_kickback | at most 2 fC | at most 1.3e-4 fC | each corner | same |
-| comparator_delay | at most 60 ns | 0.61 to 1.38 ns at 0.5 mV of overdrive | each corner | same |
+| comparator_offset | within 0.2 mV | -0.012 to +0.004 mV after zeroing (the search's step is 3.9 uV) | each corner | schematic, bias from the extracted core |
+| comparator_zeroed_offset_mismatch | within 0.2 mV | -0.029 to +0.021 mV over the 30 fixed-seed samples | tt | same |
+| comparator_zero_drift | within 0.05 mV | -0.031 and +0.031 mV over 517 us with the preamplifier held at -300 and +300 mV | ff_hot | same |
+| comparator_step_error | at most 0.5 mV | at most 0.016 mV | each corner | same |
+| comparator_kickback | at most 2 fC | at most 0.092 fC | each corner | same |
+| comparator_delay | at most 60 ns | 0.66 to 1.44 ns at 0.5 mV of overdrive | each corner | same |
 | model_agreement_above_mid | 0 LSB | 0 LSB, both 129 at tt and ss_cold and both 128 at ff_hot, with VIN 0.4 LSB above mid-scale | each corner | model against extracted core, schematic blocks |
 
-The ripple bench also prints the ripple's own share of OUT less INN at the first strobe after a ripple edge next to the crossing. With the extracted core it is at most 0.065 mV, and 0.32 mV where the edge ends 5 ns before the strobe, against 0.75 mV in the plan's budget. With the core's schematic, which has no wire loads of its own now, it is at most 0.047 mV, and 0.33 mV where the edge ends 5 ns before the strobe (`signoff sim signoff/oleslope.toml ripple --schematic`).
+The ripple bench also prints the ripple's own share of OUT less INN at the first strobe after a ripple edge next to the crossing. With the choppers it lies between -0.89 and +0.39 mV at every phase of the rows, except where a falling edge ends on each chopper flip, where it reaches -6.7 mV.
+
+### Open items
+
+Four project rows are missed and stand in `signoff/pending` with their best figures and attempts. All four come from the input chopper. A flip hands each gate of the input pair, with its charge, from INN to VCM and back, so the chopper acts as a capacitor of a few hundred fF switched between the two inputs. In the quiet loop what is left of the switch charge and the pair's drain swap gives up to 0.26 fC a pair of flips (chopper_charge), about 0.3 LSB at mid-scale at ss_cold, which the model leaves out (model_agreement reads -1 there). Where a supply edge ends just before a flip, the loop has not yet pulled INN back after the Miller OTA passed the edge to OUT, and the flip takes a few fC from C_int each time, so the code moves by -2 LSB with flips 120 ns after an edge and by up to +6 LSB with an edge ending on every flip (the design notes on the mid-scale code with the chopper running and on chopper flips that follow a supply edge). The locked supply_ripple row, whose four phases leave at least 307 ns between an edge and a flip, holds. A higher supply rejection at OUT at tens of megahertz is the fix in view.
 
 ## Core layout
 
@@ -101,19 +114,20 @@ The schematic lists every drawn finger as its own device, because the PDK's mode
 
 model/oleslope_analog_model.sv models the analog part between the sequencer's switch phases and CMP, and model/oleslope_model.sv joins it to rtl/oleslope_seq.sv, so the model and the transistors run one sequencer. Between clock edges the voltage on C_int moves by the current through R_int and the closed input switch, (VIN - INN) / (R_int + Ron(S_in, VIN)) in INTEGRATE and (VREFN - INN) / (R_int + Ron(S_ref)) in DEINTEGRATE, plus the leakage into INN with its sign (current into INN counts positive, taken for each chopper state). INN follows OUT through the OTA's static transfer, one table for each chopper state, so the OTA's offset changes with PHI_CHOP as the chopped OTA's does, and its finite gain over OUT acts on the current. OUT stays at the table's end where the OTA runs out of swing. RESET discharges C_int through S_rst1 and S_rst2 and leaves its measured step as it ends. R_int's current follows each switch change late by its own delay. The comparator stores OUT less INN as PHI_CZ falls, so a zeroing that ends after S_rst opens keeps part of the ramp. It strobes only while PHI_STB is high, compares OUT with INN on the falling edge against its threshold after zeroing, which drifts from the end of zeroing at the measured rate, and answers after its delay. The model leaves out the chopper's charge at each flip, which the chopper_charge row holds apart.
 
-The model bench (`model`) takes every parameter from block runs at the corner of the row, with the cells that signoff gives it, and then runs the model over every code and two transistor conversions. R_int is scaled by the body coefficients of res_xhigh_po (tc1 = -1.47e-3 - 5e-7 rs per kelvin, tc2 = 2.7e-6, tnom 25 C), which ngspice drops. Its parameters in CI's run of commit e50ba3e were:
+The model bench (`model`) takes every parameter from block runs at the corner of the row, with the cells that signoff gives it, and then runs the model over every code and two transistor conversions. R_int is scaled by the body coefficients of res_xhigh_po (tc1 = -1.47e-3 - 5e-7 rs per kelvin, tc2 = 2.7e-6, tnom 25 C), which ngspice drops. Its parameters in CI's run of commit bcd8516 were:
 
 | Parameter | tt | ss_cold | ff_hot | Block run |
 |---|---|---|---|---|
 | R_int at the corner's temperature | 4.544 MOhm | 6.206 MOhm (x 1.182) | 3.086 MOhm (x 0.795) | oleslope_rc at 0.5 V, body coefficients applied |
-| C_int | 20.00 pF | 22.39 pF | 17.73 pF | oleslope_rc, 10 kHz |
+| C_int | 20.00 pF | 22.38 pF | 17.73 pF | oleslope_rc, 10 kHz |
 | R_int delay behind a step at X | 13.9 ns | 22.6 ns | 7.6 ns | oleslope_rc, X stepped from 1.25 V to 0.5 V |
-| Least OTA gain over OUT of 0.35 to 1.1 V | 75.1 dB | 74.9 dB | 70.7 dB | core in a follower loop, OUT swept from 0.02 to 1.78 V, comparator load |
-| OTA offset (INN less INP) where RESET leaves OUT | +0.003 mV | -0.163 mV | +0.234 mV | same |
-| Leakage into INN | 0.20 pA | 0.38 pA | 8.59 pA | open S_rst1 with M at VCM |
-| Voltage left on C_int as RESET ends | 0.075 mV | 0.025 mV | 0.146 mV | whole analog part, VIN on VCM, two clocks after RESET |
-| Comparator threshold on the de-integration ramp | +0.094 mV | +0.062 mV | +0.147 mV | bisection on a ramp of the corner's slope after low decisions, bias from the core |
-| Comparator delay at that threshold | 0.97 ns | 1.52 ns | 0.87 ns | same |
+| Least OTA gain over OUT of 0.35 to 1.1 V | 75.1 dB | 74.9 dB | 70.6 dB | core in a follower loop, OUT swept from 0.02 to 1.78 V, comparator load, each chopper state |
+| OTA offset (INN less INP) where RESET leaves OUT, PHI_CHOP low and high | +0.003 and +0.003 mV | -0.163 and -0.163 mV | +0.237 and +0.236 mV | same; with nominal devices the offset comes from the second stage, which is not chopped |
+| Leakage into INN, signed, both chopper states | +2.20 pA | +0.58 pA | +0.48 pA | open S_rst1 with M at VCM, the core with its input chopper, the comparator's INN gate |
+| Voltage left on C_int as RESET ends | 0.075 mV | 0.026 mV | 0.146 mV | whole analog part, VIN on VCM, two clocks after RESET |
+| Comparator threshold after zeroing, on the de-integration ramp | +0.137 mV | +0.093 mV | +0.228 mV | four clocks of zeroing with the inputs tied, then bisection on a ramp of the corner's slope, bias from the core |
+| Comparator zero drift | -71 uV/ms | -104 uV/ms | -60 uV/ms | comparator drift deck, 517 us with the preamplifier held at -300 mV |
+| Comparator delay at that threshold | 1.08 ns | 1.63 ns | 0.89 ns | same as the threshold |
 
 The sequencer's own bench (`logic`, tests/logic/) converts 54 frames around the same model at tt, codes across the range, 0 and 255, both out-of-range inputs, `en` dropped and raised and `rst_n` asserted in the middle of a frame. It checks every code, flag, `valid` pulse and switch phase, PHI_CZ, PHI_STB and PHI_CHOP on every clock, and INTEGRATE's 128 clocks in each chopper state, against the count that the model's parameters predict from the charge balance, with each input at the centre of its code. The reset test holds `rst_n` low for four clocks, releases it, and counts the output bits that are X or Z at every clock edge from then on, over seven frames with a second reset in the middle of one and CMP driven by the test to reach both flags and every code bit, on all 18 outputs with the three new phases. Both run in Icarus 13.
 
@@ -123,7 +137,7 @@ The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd by flow/co
 
 Runs outside CI are recorded here with the command that made them.
 
-`make range` converts one frame out of range, then one at mid-scale, with the extracted core:
+`make range` converts one frame out of range, then one at mid-scale, with the extracted core. Its last run was made on the first release, before the choppers and the zeroing, and has not been repeated:
 
 | First frame | Corner | First code | Next code |
 |---|---|---|---|
@@ -147,18 +161,26 @@ Every figure lies within the sweep's resolution of 1/32 LSB (0.031 LSB), so the 
 
 `make crossings` runs each block's shortest bench and one mid-scale conversion at the crossings of the specification's ranges (ss and ff at the other temperature end, ff at low supply, tt with high and with low passives), and `make mismatch-split` measures the OTA's and the comparator's offsets over the 30 fixed-seed samples. Their figures and conclusions are in the design notes on crossing corners and on the offset split. Every row holds at every crossing.
 
+### Offsets under mismatch
+
+`make mismatch-split` measures the OTA's and the comparator's offsets over the 30 fixed-seed samples at tt, and converts a second draw of 40 samples (`--seed 7`). The figures before cancellation come from the first release's run of the same target (the design note on the offset split).
+
+| Figure | Plan | Before cancellation | After | Source |
+|---|---|---|---|---|
+| OTA offset, sigma | 0.8 mV | 1.35 mV (1.45 mV over 300 samples) | 1.48 mV in one chopper state, 0.021 mV left after chopping | `make mismatch-split` |
+| Comparator offset, sigma | 1.5 mV | 1.53 mV | 0.012 mV after zeroing | `make mismatch-split` |
+| Code at 0.25 of full scale, the row's 30 samples | within 5 LSB (locked), within 1 LSB (project) | -3 to +5 LSB, sigma 2.04 LSB | 0 LSB in all 30, sigma 0 | conversion_mismatch and conversion_mismatch_cancelled in CI's run |
+| Code at 0.25 of full scale, a second draw | | -2 to +4 LSB over 60 samples (`--seed 2`), sigma 1.45 LSB | 0 LSB in all 40 (`--seed 7`), sigma 0 | `make mismatch-split` |
+
 ### Plan budgets not met yet
 
 These are the plan's budgets for the blocks, tighter than the specification, and none of them fails a row today.
 
 | Budget | Plan | Now | Source |
 |---|---|---|---|
-| OTA sigma(Vos) | 0.8 mV | 1.35 mV over the 30 fixed-seed samples, 1.45 mV over 300 | `make mismatch-split`, and its OTA deck over 300 samples |
-| Comparator sigma(Vos) | 1.5 mV | 1.53 mV over the 30 fixed-seed samples | `make mismatch-split` |
-| Code sigma under mismatch | 1.2 LSB | 2.04 LSB over the row's 30 samples, so 3 sigma is 6.1 LSB against the limit of 5, and 1.45 LSB over 60 samples of a second draw (`--seed 2`), as the two offsets predict | conversion_mismatch |
 | Reference line change | 1% | 1.34% at ss_cold, -40 C, and 1.36% at ss, 1.62 V, 125 C with low passives | reference bench, `make crossings` |
-| Comparator gate capacitance on INN | about 50 fF | 72 to 76 fF | comparator bench, cin_ff |
-| Comparator supply current | 40 uA | 40.3 uA at ff_hot (23.5 uA at tt) | comparator bench, its bias input excluded |
+| Comparator gate capacitance on INN | about 50 fF | 72 to 74 fF | comparator bench, cin_ff |
+| Comparator supply current | 40 uA | 66.3 uA at ff_hot (38.8 uA at tt), with its two added gain stages | comparator bench, its bias input excluded |
 
 ## Conversion frame
 
@@ -201,7 +223,9 @@ The sequencer drives the analog part through these internal phases, all 0 V or V
 
 ## Simulation cost
 
-One mid-scale conversion frame at tt costs 65 s of one core with the extracted core, within the plan's 90 s (the conversion bench's deck from `make test`, rerun alone with `.option acct` under `/usr/bin/time`). Three quarters of it (48 s of 66 s of analysis) goes to evaluating the transistor models. The frame takes 48,500 accepted time points, 91 a clock, with 11,300 more rejected and 3.6 Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step). On a clean clone of commit e50ba3e with an empty HOME, `.ci/run` took 1247 s of wall time on 8 cores, against the plan's 30 minutes. The spec check of signoff/oleslope.toml took 976 s, with the model bench's block runs, 4096-frame sweep and two transistor conversions at each corner beside the earlier 94 simulations, and its four planted faults 257 s. Run alone under `signoff sim`, the flow bench takes about 90 s on 2 cores and the logic bench about 95 s, almost all of it the block runs for the model's parameters. signoff/oleslope_core.toml took seconds.
+One mid-scale conversion frame at tt cost 65 s of one core with the extracted core of the first release, within the plan's 90 s (the conversion bench's deck, rerun alone with `.option acct` under `/usr/bin/time`). That measurement was not repeated on the chopped core and the zeroed comparator. Three quarters of it (48 s of 66 s of analysis) went to evaluating the transistor models. The frame took 48,500 accepted time points, 91 a clock, with 11,300 more rejected and 3.6 Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step).
+
+On a clean clone of commit bcd8516 with an empty HOME, `.ci/run` took 2145 s of wall time on 8 cores, over the plan's 30 minutes, and this stands in `signoff/pending`. The spec check of signoff/oleslope.toml took 1652 s and its five planted faults 473 s. The ripple bench's 30 runs of two frames each (12 for the locked row, 9 for the alignment row, 6 for the rows on the zeroing and the chopper's flips and 3 more) and the 30 mismatch conversions carry most of the spec check, and the two logic faults and the model fault each rerun a bench of several minutes. signoff/oleslope_core.toml took seconds.
 
 ## Tools
 

@@ -14,11 +14,7 @@ The three CI corners pair slow devices with the cold end, low supply and high pa
 
     make crossings            # JOBS=2 by default
 
-The target runs the reference, ota, comparator and switch benches, then startup at ramps of 1 us and 10 ms, then one conversion at mid-scale (`--samples 0 --at vin_fs=0.5`), each at all five corners, into `build/crossings/`. It stops at the first command that fails, and `signoff sim` fails when a row misses. It takes about 7 minutes on two cores, most of it in the five conversions.
-
-The rz bench is not in the target. Its figures come from:
-
-    signoff sim sweeps/crossings.toml rz --corner tt,ss_cold,ff_hot,ff_low_hot,ss_hot,ff_cold,tt_high,tt_low
+The target runs the reference, comparator, comparator_zero, switch and chop_charge benches, then the ota, rz and leakage benches in both chopper states (`--at chop=0,1`), then startup at ramps of 1 us and 10 ms, then one conversion at mid-scale (`--samples 0 --at vin_fs=0.5`), each at all five corners, into `build/crossings/`. Every command runs even after a row misses, and the target fails at the end if any did. With JOBS=6 it takes about 15 minutes, most of it in the five conversions.
 
 ## Results
 

@@ -49,7 +49,7 @@ The OTA is now chopped and the comparator zeroed, and the same target measures w
 | OTA offset, one chopper state, sigma | 1.35 mV | 1.48 mV | `make mismatch-split` |
 | OTA offset left after chopping, sigma | | 0.021 mV (worst sample +0.048 mV) | same |
 | Comparator threshold, sigma | 1.53 mV | 0.012 mV (worst sample -0.029 mV) | same |
-| Code at 0.25 of full scale, the row's 30 samples | -3 to +5 LSB, sigma 2.04 LSB | @CODE30@ | conversion_mismatch_cancelled in CI's run |
+| Code at 0.25 of full scale, the row's 30 samples | -3 to +5 LSB, sigma 2.04 LSB | 0 LSB in all 30, sigma 0 | conversion_mismatch_cancelled in CI's run of commit bcd8516 |
 | Code at 0.25 of full scale, second draw of 40 | | 0 LSB in all 40, sigma 0 | `make mismatch-split` |
 
 The OTA's offset in one state is as large as before, because chopping changes its sign and not its size, and the two states' offsets cancel to 1.4% of it. The comparator's residual is the latch's offset over the gain of about 400 ahead of it. Together the two residuals move the code by about 0.02 LSB of sigma, so every sample converts like the nominal circuit and the code no longer spreads.
