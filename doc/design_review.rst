@@ -123,7 +123,7 @@ The first review left the sequences of ``en`` and ``rst_n`` in the middle of a f
 Crossing runs
 -------------
 
-The shortest bench of each block ran at the crossings of the specification's ranges (the design note on crossing corners) on the drawn core, and found two plan budgets that the drawing had lost. No row failed there.
+The shortest bench of each block ran at the crossings of the specification's ranges (the design note on crossing corners) on the drawn core, and found two plan budgets that the drawing had lost. No row failed there before the choppers. The rerun with the choppers found X3.
 
 .. list-table::
    :header-rows: 1
@@ -144,6 +144,11 @@ The shortest bench of each block ran at the crossings of the specification's ran
      - minor
      - XM7 is eight fingers of 3.3 um, 30 uA at tt, the narrowest width that keeps 60 deg and a gm2/gm1 of 5 at ff_hot. XM6 grew from five to seven 16 um fingers with it, because at five it ran above the mirror load's current density, and the systematic offset of -0.34 mV at tt moved the codes at 0.75 of full scale by one.
      - ``ota_phase_margin``, ``ota_zero_left_half_plane``, ``conversion_typical``, ``conversion_corners`` and ``make crossings``.
+   * - X3
+     - With the choppers, the OTA's phase margin falls to 50.3 deg at ss_hot and 54.7 deg at ff_low_hot in both chopper states, against 63.9 and 61.5 deg before, while the CI corners keep 58.5 deg and more.
+     - moderate
+     - Not fixed yet. The output chopper's switch in the mirror's gate line and the minimum input switches lower the mirror and input poles at 1.62 V and 125 C. Wider output switches on the gate line are the first step.
+     - ``make crossings``. It stands in ``signoff/pending``.
 
 Review of the drawn core, the model, the logic and the flow
 -----------------------------------------------------------

@@ -129,7 +129,7 @@ The model bench (`model`) takes every parameter from block runs at the corner of
 | Comparator zero drift | -71 uV/ms | -104 uV/ms | -60 uV/ms | comparator drift deck, 517 us with the preamplifier held at -300 mV |
 | Comparator delay at that threshold | 1.08 ns | 1.63 ns | 0.89 ns | same as the threshold |
 
-The sequencer's own bench (`logic`, tests/logic/) converts 54 frames around the same model at tt, codes across the range, 0 and 255, both out-of-range inputs, `en` dropped and raised and `rst_n` asserted in the middle of a frame. It checks every code, flag, `valid` pulse and switch phase, PHI_CZ, PHI_STB and PHI_CHOP on every clock, and INTEGRATE's 128 clocks in each chopper state, against the count that the model's parameters predict from the charge balance, with each input at the centre of its code. The reset test holds `rst_n` low for four clocks, releases it, and counts the output bits that are X or Z at every clock edge from then on, over seven frames with a second reset in the middle of one and CMP driven by the test to reach both flags and every code bit, on all 18 outputs with the three new phases. Both run in Icarus 13.
+The sequencer's own bench (`logic`, tests/logic/) converts 54 frames around the same model at tt, codes across the range, 0 and 255, both out-of-range inputs, `en` dropped and raised and `rst_n` asserted in the middle of a frame. It checks every code, flag, `valid` pulse and switch phase, PHI_CZ, PHI_STB and PHI_CHOP on every clock, and INTEGRATE's 128 clocks in each chopper state, against the count that the model's parameters predict from the charge balance, with each input at the centre of its code. The reset test holds `rst_n` low for four clocks, releases it, and counts the output bits that are X or Z at every clock edge from then on, over seven frames with a second reset in the middle of one and CMP driven by the test to reach both flags and every code bit, on all 18 outputs with the three new phases. Both run in Icarus 13. Two planted faults reach the logic bench: seq_last_deint_tick ends DEINTEGRATE one strobe early (62 failed checks in the fault run of CI's run of commit bcd8516), and seq_zero_after_reset ends the comparator's zeroing at clock 20, after S_rst opens, so the stored zero holds part of the ramp (103 failed checks).
 
 The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd by flow/config.mk and flow/oleslope_seq.sdc (`flow` bench, or `make flow` into build/flow). The SDC sets the 4 MHz clock and a 5% derate, takes `cmp` 125 to 185 ns after the rising edge (the comparator's latch changes after the falling edge, within its 60 ns decision budget), and constrains every output. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, and a hook at its end writes each corner's worst slack, which the bench reads beside the detailed router's violation report. The routed block holds 221 cells on about 71 um by 71 um.
 
@@ -147,19 +147,19 @@ Runs outside CI are recorded here with the command that made them.
 
 `make ripple-sweep` runs the ripple bench at every 62.5 ns of the 1 us ripple period, at tt, ss_cold and ff_hot, at mid-scale and with VIN 0.4 LSB below it. Its last run was made before the core was drawn, on the core's schematic with its estimated wire loads: all 96 runs read a code shift of 0 LSB, and the ripple's own share of OUT less INN at the strobe lay between -0.14 and +0.10 mV. It has not been run on the extracted core.
 
-`make linearity` runs the model bench at tt, ss_cold and ff_hot with 32 VIN steps a code, so each code transition is found to 1/32 LSB, and copies each corner's transfer and per-code table to build/linearity/CORNER/. Its run on commit e50ba3e gave, with an end-point fit over every code:
+`make linearity` runs the model bench at tt, ss_cold and ff_hot with 32 VIN steps a code, so each code transition is found to 1/32 LSB, and copies each corner's transfer and per-code table to build/linearity/CORNER/. Its run on commit bcd8516 gave, with an end-point fit over every code:
 
 | Corner | INL | DNL | Missing codes |
 |---|---|---|---|
-| tt | 0.026 LSB | 0.031 LSB | 0 |
-| ss_cold | 0.031 LSB | 0.031 LSB | 0 |
-| ff_hot | 0.023 LSB | 0.031 LSB | 0 |
+| tt | 0.024 LSB | 0.031 LSB | 0 |
+| ss_cold | 0.034 LSB | 0.031 LSB | 0 |
+| ff_hot | 0.030 LSB | 0.031 LSB | 0 |
 
-Every figure lies within the sweep's resolution of 1/32 LSB (0.031 LSB), so the model's INL and DNL are below what the sweep can show. A dual-slope converter cancels R, C, the clock and a fixed offset, and what is left in the model (the OTA's gain over OUT, S_in's resistance over VIN) moves the code by a few thousandths of an LSB. The same bench with C_int of two MIM squares instead of four, the planted fault cint_two_squares, drives OUT into the OTA's lower rail at ff_hot, never reaches code 255, and gives an INL of 10.6 LSB there in CI's fault run (0.036 and 0.050 LSB at the other two corners, where OUT keeps its swing).
+Every figure lies within 0.004 LSB of the sweep's resolution of 1/32 LSB (0.031 LSB), so the model's INL and DNL are at or below what the sweep can show. A dual-slope converter cancels R, C, the clock and a fixed offset, and what is left in the model (the OTA's gain over OUT, S_in's resistance over VIN) moves the code by a few thousandths of an LSB. The same bench with C_int of two MIM squares instead of four, the planted fault cint_two_squares, drives OUT into the OTA's lower rail at ff_hot, never reaches code 255, and gives an INL of 10.7 LSB there in the fault run of CI's run of commit bcd8516 (0 and 0.040 LSB at tt and ss_cold, where OUT keeps its swing).
 
 `make datasheet` writes doc/datasheet.rst and its plots from the last `make test` and from simulations of its own (sweeps/plots.toml), with matplotlib installed into build/venv from the package registry.
 
-`make crossings` runs each block's shortest bench and one mid-scale conversion at the crossings of the specification's ranges (ss and ff at the other temperature end, ff at low supply, tt with high and with low passives), and `make mismatch-split` measures the OTA's and the comparator's offsets over the 30 fixed-seed samples. Their figures and conclusions are in the design notes on crossing corners and on the offset split. Every row holds at every crossing.
+`make crossings` runs each block's shortest bench and one mid-scale conversion at the crossings of the specification's ranges (ss and ff at the other temperature end, ff at low supply, tt with high and with low passives), and `make mismatch-split` measures the OTA's and the comparator's offsets over the 30 fixed-seed samples. Their figures and conclusions are in the design notes on crossing corners and on the offset split. At the crossings the OTA's phase margin falls to 50.3 deg at ss_hot and 54.7 deg at ff_low_hot with the choppers, below the 55 deg that its row holds at the CI corners, and this stands in `signoff/pending`. chopper_charge misses there as it does in CI, and every other row holds at every crossing.
 
 ### Offsets under mismatch
 

@@ -18,41 +18,46 @@ The target runs the reference, comparator, comparator_zero, switch and chop_char
 
 ## Results
 
-The five crossings come from one run of `make crossings` and the rz rows from the rz command above. The CI corners come from the same benches in a full `signoff run signoff/oleslope.toml`, which also runs startup at a 0.1 ms ramp and conversions at 0.25 and 0.75 of full scale. The table takes only the 1 us and 10 ms ramps and the mid-scale conversion there, as at the crossings. The rz command's CI corners agree with the full run to every printed digit.
+The five crossings come from one run of `make crossings JOBS=6` on commit b6d96b1, and the CI corners from CI's run of commit bcd8516, on the same netlists. The core (bias, OTA and choppers) is simulated from its extracted layout, with capacitance only. The comparator, switches and RC are simulated from their schematics with estimated wire loads. Each entry is the worst of the bench's points at that corner, the greatest magnitude for a two-sided figure. The reference bench sets its own temperatures (-40, 27 and 125 C) and sweeps VDD, so ff_hot and ff_low_hot give the same line figure. The switch has no passives, so tt_high and tt_low repeat tt. The CI run takes the comparator's zeroed offset under mismatch at tt only and the leakage at ff_hot only, so those cells are empty at the other CI corners.
 
-The core (bias and OTA) is simulated from its extracted layout, with capacitance only. The comparator, switches and RC are simulated from their schematics with estimated wire loads. Each entry is the worst of the bench's points at that corner. The reference bench sets its own temperatures (-40, 27 and 125 C) and sweeps VDD, so ff_hot and ff_low_hot give the same line figure. The switch has no passives, so tt_high and tt_low repeat tt. Entries in bold miss the plan budget.
+| Figure | tt | ss_cold | ff_hot | ff_low_hot | ss_hot | ff_cold | tt_high | tt_low |
+|---|---|---|---|---|---|---|---|---|
+| reference.line_pct | 1.23 | 1.34 | 1.13 | 1.13 | 1.36 | 1.15 | 1.24 | 1.24 |
+| startup.iref_ua | 3.95 | 2.84 | 5.71 | 5.65 | 5.78 | 2.83 | 3.34 | 4.89 |
+| startup.release_pct | 2.82e-14 | 2.27e-20 | 1.74e-09 | 1.38e-09 | 9.7e-11 | 3.79e-18 | 5.51e-14 | 1.19e-14 |
+| ota.dc_gain_db (chop_0) | 75 | 74.8 | 70.4 | 70.3 | 72.8 | 75.3 | 75.1 | 74.9 |
+| ota.dc_gain_db (chop_1) | 75 | 74.8 | 70.4 | 70.3 | 72.8 | 75.3 | 75.1 | 74.9 |
+| ota.phase_margin_deg (chop_0) | 62.2 | 63 | 58.5 | 54.8 | 50.4 | 70.8 | 66.9 | 56.5 |
+| ota.phase_margin_deg (chop_1) | 62.2 | 62.9 | 58.5 | 54.7 | 50.3 | 70.8 | 66.9 | 56.4 |
+| rz.rz_gm2 (chop_0) | 1.98 | 2.47 | 1.65 | 1.64 | 1.85 | 2.12 | 2.06 | 1.88 |
+| rz.rz_gm2 (chop_1) | 1.98 | 2.47 | 1.65 | 1.64 | 1.85 | 2.12 | 2.06 | 1.88 |
+| rz.rz_gm1 (chop_0) | 0.709 | 0.722 | 0.659 | 0.655 | 0.696 | 0.687 | 0.698 | 0.723 |
+| rz.rz_gm1 (chop_1) | 0.709 | 0.721 | 0.659 | 0.655 | 0.696 | 0.687 | 0.698 | 0.723 |
+| chop_charge.chop_charge_fc | 0.0277 | 0.24 | -0.264 | -0.246 | -0.0748 | 0.118 | 0.0374 | 0.0142 |
+| leakage.leak_inn_pa (chop_0) |  |  | 0.481 | -2.76 | -2.76 | 3.82 | 2.2 | 2.2 |
+| leakage.leak_inn_pa (chop_1) |  |  | 0.481 | -2.76 | -2.76 | 3.82 | 2.2 | 2.2 |
+| comparator.offset_mv | -0.00391 | 0.00391 | -0.0117 | -0.00391 | -0.00391 | -0.145 | -0.00391 | -0.00391 |
+| comparator.step_error_mv | 0.00781 | 0.00781 | 0.0156 | 0 | 0 | 0.383 | 0.00781 | 0 |
+| comparator.kickback_fc | 0.0144 | 0.0916 | 0.00239 | 0.00199 | 0.0061 | 0.0344 | 0.0323 | 0.00377 |
+| comparator.delay_ns | 0.921 | 1.44 | 0.815 | 1.03 | 1.41 | 0.619 | 0.924 | 0.92 |
+| comparator.idd_ua | 38.8 | 25.9 | 66.3 | 62.4 | 53.9 | 30.3 | 33.4 | 47.2 |
+| comparator.cin_ff | 72.9 | 74.3 | 72.1 | 73.6 | 75.6 | 74.1 | 72.3 | 73.6 |
+| comparator_zero.offset_mv |  |  |  | -0.00586 | -0.00195 | -0.143 | -0.00195 | -0.00195 |
+| switch.ron_diff_kohm | 0.32 | 0.879 | 0.317 | 0.518 | 1.29 | 0.177 | 0.32 | 0.32 |
+| switch.ron_rst_kohm | 2.83 | 5.1 | 1.39 | 2.98 | 4.52 | 1.09 | 2.83 | 2.83 |
+| switch.ron_rst2_max_kohm | 1.5 | 6.35 | 0.782 | 1.49 | 2.57 | 0.66 | 1.5 | 1.5 |
+| switch.leak_inn_pa | 0.201 | 0.38 | 8.59 | 8.95 | 8.95 | 0.02 | 0.201 | 0.201 |
+| switch.leak_pa | 1.6 | 1.24 | 15.2 | 12.3 | 15.8 | 1.96 | 1.6 | 1.6 |
+| conversion.code_error_lsb (vin_fs_0.5) | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| conversion.idd_ua (vin_fs_0.5) | 88 | 66 | 131 | 126 | 123 | 66.2 | 75 | 108 |
 
-| Figure | Row limit | Plan budget | tt | ss_cold | ff_hot | ff_low_hot | ss_hot | ff_cold | tt_high | tt_low |
-|---|---|---|---|---|---|---|---|---|---|---|
-| reference.line_pct (%) | at most 3 | at most 1 | **1.23** | **1.34** | **1.13** | **1.13** | **1.36** | **1.15** | **1.24** | **1.24** |
-| startup.iref_ua | at least 1 | 4 nominal | 3.95 | 2.84 | 5.71 | 5.65 | 5.78 | 2.83 | 3.34 | 4.89 |
-| startup.release_pct (%) | at most 1 | at most 0.1 | 3e-14 | 2e-20 | 2e-9 | 1e-9 | 1e-10 | 4e-18 | 6e-14 | 1e-14 |
-| ota.dc_gain_db | at least 60 | at least 70 | 75.04 | 74.78 | 70.58 | 70.40 | 72.79 | 75.29 | 75.10 | 74.88 |
-| ota.phase_margin_deg | at least 55 | at least 60 | 68.4 | 76.7 | 61.5 | 61.5 | 63.9 | 73.1 | 72.0 | 64.1 |
-| ota.ugf_integrate_hz (MHz) | none | GBW at least 4 | 5.02 | 4.52 | 5.40 | 5.37 | 6.00 | 4.05 | 4.03 | 6.45 |
-| rz.gbw_mhz (gm1/Cc) | none | at least 4 | 5.92 | 4.98 | 6.75 | 6.72 | 7.38 | 4.56 | 4.58 | 7.97 |
-| rz.gm2_over_gm1 | none | at least 5 | 6.13 | 7.46 | 5.49 | 5.48 | 5.83 | 6.77 | 6.47 | 5.72 |
-| rz.rz_gm2 | at least 1 | | 1.98 | 2.47 | 1.65 | 1.64 | 1.85 | 2.12 | 2.06 | 1.88 |
-| rz.rz_gm1 | at most 1 | | 0.71 | 0.73 | 0.66 | 0.66 | 0.70 | 0.69 | 0.70 | 0.73 |
-| comparator.offset_mv | within 0.2 | 0.2 | -0.02 | -0.02 | -0.02 | -0.02 | -0.02 | 0.02 | -0.02 | -0.02 |
-| comparator.step_error_mv | at most 0.5 | at most 0.5 | 0 | 0 | 0 | 0 | 0 | 0.03 | 0 | 0 |
-| comparator.kickback_fc | at most 2 | below 2 | 1e-4 | 6e-5 | 1e-4 | 9e-5 | 9e-5 | 3e-4 | 1e-4 | 7e-5 |
-| comparator.delay_ns | at most 60 | 60 at ss_cold | 0.87 | 1.38 | 0.78 | 0.97 | 1.33 | 0.61 | 0.87 | 0.87 |
-| comparator.idd_ua | none | at most 40 | 23.5 | 15.9 | **40.3** | 38.2 | 32.8 | 17.9 | 20.2 | 28.5 |
-| comparator.cin_ff | none | about 50 | **72.9** | **74.3** | **72.1** | **73.6** | **75.6** | **74.1** | **72.3** | **73.6** |
-| switch.ron_diff_kohm | at most 2 | at most 2 | 0.32 | 0.88 | 0.32 | 0.52 | 1.29 | 0.18 | 0.32 | 0.32 |
-| switch.ron_rst_kohm | at most 10 | at most 10 | 2.83 | 5.10 | 1.39 | 2.98 | 4.52 | 1.09 | 2.83 | 2.83 |
-| switch.ron_rst2_max_kohm | at most 10 | at most 10 | 1.50 | 6.35 | 0.78 | 1.49 | 2.57 | 0.66 | 1.50 | 1.50 |
-| switch.leak_inn_pa | at most 50 | 100 into INN | 0.20 | 0.38 | 8.59 | 8.95 | 8.95 | 0.02 | 0.20 | 0.20 |
-| switch.leak_pa | at most 50 | | 1.60 | 1.24 | 15.2 | 12.3 | 15.8 | 1.96 | 1.60 | 1.60 |
-| conversion.code_error_lsb | within 1 at tt, 2 elsewhere | | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| conversion.idd_ua | at most 200 at tt | at most 100 at tt | 72.5 | 55.6 | 105.2 | 102.1 | 101.6 | 54.0 | 61.7 | 88.7 |
+The choppers cost the loop phase margin where the supply is low and the devices are hot. The OTA's phase margin is 50.3 deg at ss_hot and 54.7 deg at ff_low_hot, below the row's 55 deg, in both chopper states, against 63.9 and 61.5 deg before the choppers. The row ota_phase_margin is judged at the CI corners, where it holds (58.5 deg at ff_hot), so CI does not see this, and it stands in `signoff/pending`. The output chopper's switch sits in the mirror's gate line, where its Ron adds to the diode's 1/gm and lowers the mirror pole, and the input switches, now at minimum size for their charge, add a pole at the pair's gates. Both resistances rise at 1.62 V and 125 C. Wider output switches on the gate line are the first thing to try, because they do not reach INN.
 
-Every row holds at every crossing, and every block works there. Every mid-scale conversion reads 128, at the CI corners and at the crossings.
+The row chopper_charge misses at every crossing but tt_low, as it does at the CI corners, and changes sign between the hot and the cold corners (the design note on the mid-scale code with the chopper running). Every other row holds at every crossing, and every mid-scale conversion reads 128 except at ss_cold, where it reads 129.
 
-## Plan budgets
+## Plan budgets before the choppers
 
-The first pass of these runs, with the bias mirror in 4 um fingers and XM7 in 2.5 um fingers, found the line change at 1.49% at ss_cold and 1.76% at ss_hot, and the phase margin at 58.3 deg at ff_hot and ff_low_hot with gm2/gm1 at 4.29 and 4.28. Drawing XMP1 to XMP3 in two 8 um fingers, XM7 in eight 3.3 um fingers and XM6 in seven 16 um fingers (see the note on core finger binning) mended the phase margin and brought the line change down to the figures below.
+This section comes from the crossing runs of the first release, before the choppers and the comparator's zeroing, and the table above supersedes its figures. The first pass of those runs, with the bias mirror in 4 um fingers and XM7 in 2.5 um fingers, found the line change at 1.49% at ss_cold and 1.76% at ss_hot, and the phase margin at 58.3 deg at ff_hot and ff_low_hot with gm2/gm1 at 4.29 and 4.28. Drawing XMP1 to XMP3 in two 8 um fingers, XM7 in eight 3.3 um fingers and XM6 in seven 16 um fingers (see the note on core finger binning) mended the phase margin and brought the line change down to the figures below.
 
 The reference line change still misses the 1% budget at every corner, as the README records. The reference bench reads between 1.13% (ff_hot and ff_low_hot) and 1.36% (ss_hot, at -40 C).
 
