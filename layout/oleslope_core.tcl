@@ -114,14 +114,18 @@ proc bias_wire {net x y} {
     lappend ::bias_reach($net) $x
 }
 
-# paint the metal2 track of net over all its vias, or out to x_end
-proc bias_track_paint {net {x_end {}}} {
-    set xs $::bias_reach($net)
-    set y $::bias_track($net)
+# paint a metal2 track at y over the vias at xs, from x_start or out to x_end where given
+proc track_paint {y xs half {x_start {}} {x_end {}}} {
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
-    if {$x_end ne ""} {set x2 $x_end}
-    rect metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+    if {$x_start ne ""} { set x1 $x_start }
+    if {$x_end ne ""} { set x2 $x_end }
+    rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# paint the metal2 track of net over all its vias, or out to x_end
+proc bias_track_paint {net {x_end {}}} {
+    track_paint $::bias_track($net) $::bias_reach($net) 0.16 {} $x_end
 }
 
 proc draw_bias {} {
@@ -490,14 +494,10 @@ proc chopper_reach {net x} {
 
 # paint a track over every via on it, from its start if it has one
 proc chopper_track_paint {net {x_end {}}} {
-    set y $::chopper_track($net)
-    set xs $::chopper_x($net)
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
-    if {[info exists ::chopper_from($net)]} { set x1 [expr {$::chopper_from($net) - 0.2}] }
-    if {$x_end ne ""} { set x2 $x_end }
+    set x_start {}
+    if {[info exists ::chopper_from($net)]} { set x_start [expr {$::chopper_from($net) - 0.2}] }
     set half [expr {$net in {G1 G2 INN} ? 0.1 : 0.15}]
-    rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    track_paint $::chopper_track($net) $::chopper_x($net) $half $x_start $x_end
 }
 
 proc draw_chopper {x0 W H} {
