@@ -21,7 +21,7 @@ with VCM = 1.0 V and VREFN = 0.5 V, so 1 LSB is 1.953 mV at the input. One resis
 
 The comparator's reference input is the summing node INN, not VCM. A supply edge that the Miller OTA passes to OUT also reaches INN through C_int, so it stays common mode at the comparator, and the OTA offset drops out of the threshold. S_rst1 and S_rst2 with S_mid form a T-switch, so the open reset switch facing INN has almost no voltage across it.
 
-Both offsets are cancelled without sampling the summing node. The OTA is chopper-stabilised: an input chopper swaps INN and VCM between the gates of the input pair, and an output chopper swaps which drain drives the mirror's gate line and which drives the second stage, so the loop keeps its sign while the offset of the pair and the mirror changes sign every 8 clocks. INTEGRATE holds 16 whole chop periods, so the offset's charge cancels there exactly. The comparator zeroes while RESET shorts C_int, because its two inputs are then one node whatever the supply does. It stores its offset by output offset storage on capacitor pairs behind its gain stages, and holds that zero for the rest of the frame. Its latch evaluates only while PHI_STB is high, from the last strobe of INTEGRATE to the end of DEINTEGRATE.
+Both offsets are cancelled without a storage capacitor on the summing node. The OTA is chopper-stabilised: an input chopper swaps INN and VCM between the gates of the input pair, and an output chopper swaps which drain drives the mirror's gate line and which drives the second stage, so the loop keeps its sign while the offset of the pair and the mirror changes sign every 8 clocks. INTEGRATE holds 16 whole chop periods, so the offset's charge cancels there exactly. The comparator zeroes while RESET shorts C_int, because its two inputs are then one node whatever the supply does. It stores its offset by output offset storage on capacitor pairs behind its gain stages, and holds that zero for the rest of the frame. Its latch evaluates only while PHI_STB is high, from the last strobe of INTEGRATE to the end of DEINTEGRATE.
 
 ## Results
 
