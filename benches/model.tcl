@@ -123,6 +123,25 @@ proc simulate {name} {
     return [check_log $name]
 }
 
+# start one deck in the background
+proc start {name} {
+    global run limit
+    exec sh -c "cd '$run' && { timeout $limit ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.status; }" &
+}
+
+# wait for a deck started in the background and check its log
+# ngspice's own time-out ends a hung run, so the wait ends too.
+proc finish {name} {
+    global run
+    set status [file join $run $name.status]
+    while {![file exists $status] || [file size $status] == 0} { after 2000 }
+    set handle [open $status]
+    set code [string trim [read $handle]]
+    close $handle
+    if {$code ne "0"} { fail "ngspice stopped on $name (see [file join $run $name.log])" }
+    return [check_log $name]
+}
+
 # read one "name = number" figure from a log
 proc figure {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
@@ -149,14 +168,14 @@ set conversions [dict create mid 0.5 above [expr {0.5 + 0.4/256.0}]]
 if {$parameters_only} { set conversions {} }
 dict for {point vin_fs} $conversions {
     write_deck [file join $benches conversion.sp] conversion_$point [dict create vin_fs $vin_fs]
-    exec sh -c "cd '$run' && { timeout $limit ngspice -b conversion_$point.sp > conversion_$point.log 2>&1; echo \$? > conversion_$point.status; }" &
+    start conversion_$point
 }
 if {!$parameters_only} { progress "transistor conversions started" }
 
 # comparator drift over a 10-bit frame, in the background
 # INTEGRATE takes OUT below INN, so the preamplifier is held 300 mV to that side.
 write_deck [file join $benches comparator_drift.sp] model_drift [dict create hold_mv -300]
-exec sh -c "cd '$run' && { timeout $limit ngspice -b model_drift.sp > model_drift.log 2>&1; echo \$? > model_drift.status; }" &
+start model_drift
 
 # block simulations for the model's parameters
 foreach block {ota switch rc reset} {
@@ -176,13 +195,7 @@ write_deck [file join $benches model_comparator.sp] model_comparator [dict creat
 simulate model_comparator
 
 # wait for the drift run
-set status [file join $run model_drift.status]
-while {![file exists $status] || [file size $status] == 0} { after 2000 }
-set handle [open $status]
-set drift_status [string trim [read $handle]]
-close $handle
-if {$drift_status ne "0"} { fail "ngspice stopped on model_drift (see [file join $run model_drift.log])" }
-check_log model_drift
+finish model_drift
 
 # parameters at this corner
 progress "extracting parameters"
@@ -235,13 +248,7 @@ dict for {point vin_fs} $conversions {
 progress "waiting for the transistor conversions"
 set transistor_codes [dict create]
 dict for {point vin_fs} $conversions {
-    set status [file join $run conversion_$point.status]
-    while {![file exists $status] || [file size $status] == 0} { after 2000 }
-    set handle [open $status]
-    set code [string trim [read $handle]]
-    close $handle
-    if {$code ne "0"} { fail "ngspice stopped on conversion_$point (see [file join $run conversion_$point.log])" }
-    set text [check_log conversion_$point]
+    set text [finish conversion_$point]
     dict set transistor_codes $point [expr {round([figure $text code])}]
 }
 
