@@ -53,7 +53,7 @@ JOBS ?= 2
 CROSSINGS := ff_low_hot,ss_hot,ff_cold,tt_high,tt_low
 crossings: build
 	status=0; \
-	$(SIGNOFF) sim sweeps/crossings.toml reference comparator comparator_zero switch chop_charge --corner $(CROSSINGS) \
+	$(SIGNOFF) sim sweeps/crossings.toml reference comparator comparator_zero switch --corner $(CROSSINGS) \
 	    -j $(JOBS) --samples 0 --out build/crossings/blocks || status=1; \
 	$(SIGNOFF) sim sweeps/crossings.toml ota rz leakage --corner $(CROSSINGS) -j $(JOBS) --samples 0 --at chop=0,1 \
 	    --out build/crossings/chopper || status=1; \

@@ -183,6 +183,10 @@ foreach block {ota switch rc reset} {
     simulate model_$block
 }
 
+# charge that RESET leaves with the chopper flipped on clock 1, in chop mode
+write_deck [file join $benches model_reset.sp] model_reset_chop [dict create chop_mode 1]
+simulate model_reset_chop
+
 # leakage into INN with the chopper flipped
 write_deck [file join $benches model_switch.sp] model_switch_chop [dict create chop 1]
 simulate model_switch_chop
@@ -207,20 +211,22 @@ if {$parameters_only} {
     exit 0
 }
 
-# convert a list of VIN with the model
-proc model_sweep {name inputs} {
+# convert a list of VIN with the model, each for the given frames, in chop mode or not
+proc model_sweep {name inputs {chop 0} {frames 1}} {
     global run vvp limit
     set handle [open [file join $run $name.vin] w]
     foreach vin $inputs { puts $handle [format %.9f $vin] }
     close $handle
     if {[catch {exec timeout $limit vvp -n $vvp +model_params=[file join $run model.params] +vin_list=[file join $run $name.vin] \
-            +transfer=[file join $run $name.txt] > [file join $run $name.vvp.log] 2>@1}]} {
+            +transfer=[file join $run $name.txt] +chop=$chop +frames_per_vin=$frames > [file join $run $name.vvp.log] 2>@1}]} {
         fail "model run $name stopped (see [file join $run $name.vvp.log])"
     }
     set handle [open [file join $run $name.txt]]
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
-    if {[llength $lines] != [llength $inputs]} { fail "model run $name converted [llength $lines] of [llength $inputs] inputs" }
+    if {[llength $lines] != [llength $inputs]*$frames} {
+        fail "model run $name converted [llength $lines] frames of [expr {[llength $inputs]*$frames}]"
+    }
     return $lines
 }
 
@@ -237,19 +243,25 @@ if {[catch {exec tclsh [file join $benches linearity.tcl] [file join $run transf
     fail "linearity: $linearity_figures"
 }
 
-# model codes at the two conversion points
+# model codes at the two conversion points, two frames in chop mode as the conversion bench runs
+# The first frame's code is its own, and the second frame's combines the pair.
 set model_codes [dict create]
+set model_pairs [dict create]
 dict for {point vin_fs} $conversions {
-    set line [lindex [model_sweep model_$point [list [expr {1.0 + $vin_fs*0.5}]]] 0]
-    dict set model_codes $point [lindex $line 1]
+    lassign [model_sweep model_$point [list [expr {1.0 + $vin_fs*0.5}]] 1 2] first second
+    if {[lindex $first 4] != 0 || [lindex $second 4] != 1} { fail "model run model_$point: paired reads [lindex $first 4] and [lindex $second 4]" }
+    dict set model_codes $point [lindex $first 1]
+    dict set model_pairs $point [lindex $second 1]
 }
 
 # wait for the transistors
 progress "waiting for the transistor conversions"
 set transistor_codes [dict create]
+set transistor_pairs [dict create]
 dict for {point vin_fs} $conversions {
     set text [finish conversion_$point]
     dict set transistor_codes $point [expr {round([figure $text code])}]
+    dict set transistor_pairs $point [expr {round([figure $text pair_code])}]
 }
 
 # figures
@@ -258,6 +270,10 @@ puts $linearity_figures
 foreach point {mid above} {
     puts "model_code_$point = [dict get $model_codes $point]"
     puts "transistor_code_$point = [dict get $transistor_codes $point]"
+    puts "model_pair_$point = [dict get $model_pairs $point]"
+    puts "transistor_pair_$point = [dict get $transistor_pairs $point]"
 }
 puts "agreement_lsb = [expr {[dict get $model_codes mid] - [dict get $transistor_codes mid]}]"
 puts "agreement_above_lsb = [expr {[dict get $model_codes above] - [dict get $transistor_codes above]}]"
+puts "agreement_pair_lsb = [expr {[dict get $model_pairs mid] - [dict get $transistor_pairs mid]}]"
+puts "agreement_pair_above_lsb = [expr {[dict get $model_pairs above] - [dict get $transistor_pairs above]}]"

@@ -69,6 +69,7 @@ set ota [slurp [file join $run model_ota.log]]
 set switch [slurp [file join $run model_switch.log]]
 set switch_chop [slurp [file join $run model_switch_chop.log]]
 set reset [slurp [file join $run model_reset.log]]
+set reset_chop [slurp [file join $run model_reset_chop.log]]
 set comparator [slurp [file join $run model_comparator.log]]
 set drift [slurp [file join $run model_drift.log]]
 
@@ -130,6 +131,7 @@ set ron_reset [figure $switch ron_reset_ohm]
 set leak_inn [expr {[figure $switch leak_inn_pa]*1e-12}]
 set leak_inn_chop [expr {[figure $switch_chop leak_inn_pa]*1e-12}]
 set reset_step [figure $reset reset_v]
+set reset_step_chop [figure $reset_chop reset_v]
 set cmp_offset [figure $comparator cmp_offset_v]
 # The drift deck holds the zero for 517 us, from CZ falling to the inputs tied again.
 set cmp_drift [expr {[figure $drift drift_mv]*1e-3/517e-6}]
@@ -146,6 +148,7 @@ puts $handle "r_int_delay_ns $r_int_delay"
 puts $handle "leak_inn_a $leak_inn"
 puts $handle "leak_inn_chop_a $leak_inn_chop"
 puts $handle "reset_step_v $reset_step"
+puts $handle "reset_step_chop_v $reset_step_chop"
 puts $handle "cmp_offset_v $cmp_offset"
 puts $handle "cmp_drift_v_per_s $cmp_drift"
 puts $handle "cmp_delay_ns $cmp_delay"
@@ -165,6 +168,8 @@ puts [format "leak_inn_pa = %.6g" [expr {$leak_inn*1e12}]]
 puts [format "leak_inn_chop_pa = %.6g" [expr {$leak_inn_chop*1e12}]]
 puts [format "r_int_delay_ns = %.6g" $r_int_delay]
 puts [format "reset_step_mv = %.6g" [expr {$reset_step*1e3}]]
+puts [format "reset_step_chop_mv = %.6g" [expr {$reset_step_chop*1e3}]]
+puts [format "flip_residue_mv = %.6g" [expr {($reset_step_chop - $reset_step)*1e3}]]
 puts [format "cmp_offset_mv = %.6g" [expr {$cmp_offset*1e3}]]
 puts [format "cmp_drift_uv_per_ms = %.6g" [expr {$cmp_drift*1e3}]]
 puts [format "cmp_delay_ns = %.6g" $cmp_delay]

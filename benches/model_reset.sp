@@ -3,6 +3,7 @@
 
 .param vcm=1.0 vrefn=0.5
 .param tclk=250n
+.param chop_mode=0
 
 * VIN on VCM, so INTEGRATE moves no charge and C_int keeps what RESET left
 Vdd vdd 0 {vdd}

@@ -6,6 +6,7 @@ oleslope out-of-range bench
 .param tclk=250n
 .param frame={533*tclk}
 .param frame_end={0.25u + 532*tclk}
+.param chop_mode=1
 
 * supply, and references each through 1 kOhm
 Vdd vdd 0 {vdd}

@@ -28,7 +28,7 @@ module oleslope_analog_model (
     real ron_reset;                // S_rst1 and S_rst2 in series at VCM (Ohm)
     real r_int_delay;              // delay of R_int's current at INN behind a step at X (ns)
     real leak_inn[2];              // current into INN from every device on it, by chopper state (A)
-    real reset_step;               // voltage that RESET leaves on C_int as it ends (V)
+    real reset_step[2];            // voltage that RESET leaves on C_int as it ends, by chopper state (V)
     real cmp_offset;               // comparator threshold OUT - INN after zeroing on tied inputs (V)
     real cmp_drift;                // change of that threshold with time since zeroing ended (V/s)
     real cmp_delay;                // comparator decision delay (ns)
@@ -65,7 +65,7 @@ module oleslope_analog_model (
         reg [8*32-1:0] name;
         int fd, code;
         real first, second;
-        int seen_r, seen_c, seen_ref, seen_reset, seen_leak, seen_leak_chop, seen_step, seen_offset, seen_drift;
+        int seen_r, seen_c, seen_ref, seen_reset, seen_leak, seen_leak_chop, seen_step, seen_step_chop, seen_offset, seen_drift;
         int seen_delay, seen_line, state;
 
         if (!$value$plusargs("model_params=%s", path)) $fatal(1, "model: no +model_params=FILE");
@@ -74,7 +74,7 @@ module oleslope_analog_model (
         ota_points = '{0, 0};
         ron_points = 0;
         seen_r = 0; seen_c = 0; seen_ref = 0; seen_reset = 0; seen_line = 0; seen_leak = 0;
-        seen_leak_chop = 0; seen_step = 0; seen_offset = 0; seen_drift = 0; seen_delay = 0;
+        seen_leak_chop = 0; seen_step = 0; seen_step_chop = 0; seen_offset = 0; seen_drift = 0; seen_delay = 0;
         code = $fscanf(fd, "%s", name);
         while (code == 1) begin
             case (name)
@@ -85,7 +85,8 @@ module oleslope_analog_model (
                 "r_int_delay_ns":    begin code = $fscanf(fd, "%f", r_int_delay); seen_line = 1; end
                 "leak_inn_a":        begin code = $fscanf(fd, "%f", leak_inn[0]); seen_leak = 1; end
                 "leak_inn_chop_a":   begin code = $fscanf(fd, "%f", leak_inn[1]); seen_leak_chop = 1; end
-                "reset_step_v":      begin code = $fscanf(fd, "%f", reset_step); seen_step = 1; end
+                "reset_step_v":      begin code = $fscanf(fd, "%f", reset_step[0]); seen_step = 1; end
+                "reset_step_chop_v": begin code = $fscanf(fd, "%f", reset_step[1]); seen_step_chop = 1; end
                 "cmp_offset_v":      begin code = $fscanf(fd, "%f", cmp_offset); seen_offset = 1; end
                 "cmp_drift_v_per_s": begin code = $fscanf(fd, "%f", cmp_drift); seen_drift = 1; end
                 "cmp_delay_ns":      begin code = $fscanf(fd, "%f", cmp_delay); seen_delay = 1; end
@@ -112,7 +113,7 @@ module oleslope_analog_model (
         $fclose(fd);
 
         if (!(seen_r && seen_c && seen_ref && seen_reset && seen_line && seen_leak && seen_leak_chop && seen_step
-              && seen_offset && seen_drift && seen_delay))
+              && seen_step_chop && seen_offset && seen_drift && seen_delay))
             $fatal(1, "model: %s lacks a parameter", path);
         if (ota_points[0] < 2 || ota_points[1] < 2 || ron_points < 2)
             $fatal(1, "model: %s lacks an OTA table or the S_in table", path);
@@ -200,7 +201,7 @@ module oleslope_analog_model (
         in_closed = phi_in;
         ref_closed = phi_ref;
         v_cap = v_cap + (previous - line_current()) * r_int_delay * 1e-9 / c_int;
-        if (rst_closed && !phi_rst) v_cap = v_cap + reset_step;
+        if (rst_closed && !phi_rst) v_cap = v_cap + reset_step[chop];
         rst_closed = phi_rst;
         settle();
     endtask

@@ -8,6 +8,7 @@ module oleslope_model (
     input  logic      clk,
     input  logic      rst_n,
     input  logic      en,
+    input  logic      chop,
     output wire       phi_rst,
     output wire       phi_mid,
     output wire       phi_in,
@@ -19,14 +20,15 @@ module oleslope_model (
     output wire [7:0] code,
     output wire       valid,
     output wire       ovf,
-    output wire       udf
+    output wire       udf,
+    output wire       paired
 );
 
     oleslope_seq sequencer (
-        .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp),
+        .clk(clk), .rst_n(rst_n), .en(en), .chop(chop), .cmp(cmp),
         .phi_rst(phi_rst), .phi_mid(phi_mid), .phi_in(phi_in), .phi_ref(phi_ref),
         .phi_cz(phi_cz), .phi_stb(phi_stb), .phi_chop(phi_chop),
-        .code(code), .valid(valid), .ovf(ovf), .udf(udf)
+        .code(code), .valid(valid), .ovf(ovf), .udf(udf), .paired(paired)
     );
 
     oleslope_analog_model analog (

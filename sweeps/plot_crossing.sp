@@ -6,6 +6,7 @@ oleslope mid-scale crossing with and without supply ripple
 .param ripple_delay_ns=125
 .param vcm=1.0 vrefn=0.5
 .param tclk=250n
+.param chop_mode=1
 
 * supply with a square ripple over the whole frame
 * The first frame after reset starts one clock before the first rising edge, so a

@@ -20,6 +20,9 @@ Vcode2 code2 0 pwl(0 0 10u 0 10.001u 1)
 Vcode1 code1 0 pwl(0 1 10u 1 10.001u 0)
 Vcode0 code0 0 0
 
+Vpaired paired 0 0
+Vown own_in 0 0
+.include own_bits.inc
 .tran 10n 25u
 .include ../../benches/conversion.inc
 .end

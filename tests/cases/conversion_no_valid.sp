@@ -16,6 +16,9 @@ Vcode3 code3 0 0
 Vcode2 code2 0 0
 Vcode1 code1 0 0
 Vcode0 code0 0 0
+Vpaired paired 0 0
+Vown own_in 0 0
+.include own_bits.inc
 .tran 10n 25u
 .include ../../benches/conversion.inc
 .end

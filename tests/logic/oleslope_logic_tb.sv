@@ -22,7 +22,7 @@ module oleslope_logic_tb;
     localparam int CHECK_PHI_CZ = 8;
     localparam int CHECK_PHI_STB = 9;
     localparam int CHECK_PHI_CHOP = 10;
-    localparam int CHECK_CHOP_BALANCE = 11;
+    localparam int CHECK_PAIRED = 11;
     localparam int CHECKS = 12;
 
     // clocks from the end of zeroing to the start of DEINTEGRATE
@@ -35,22 +35,24 @@ module oleslope_logic_tb;
     logic clk = 1'b0;
     logic rst_n;
     logic en = 1'b1;
-    wire phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop, cmp, valid, ovf, udf;
+    logic chop = 1'b0;
+    wire phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop, cmp, valid, ovf, udf, paired;
     wire [7:0] code;
 
     oleslope_model converter (
-        .vin(vin), .vcm(vcm), .vrefn(vrefn), .clk(clk), .rst_n(rst_n), .en(en),
+        .vin(vin), .vcm(vcm), .vrefn(vrefn), .clk(clk), .rst_n(rst_n), .en(en), .chop(chop),
         .phi_rst(phi_rst), .phi_mid(phi_mid), .phi_in(phi_in), .phi_ref(phi_ref),
         .phi_cz(phi_cz), .phi_stb(phi_stb), .phi_chop(phi_chop), .cmp(cmp),
-        .code(code), .valid(valid), .ovf(ovf), .udf(udf)
+        .code(code), .valid(valid), .ovf(ovf), .udf(udf), .paired(paired)
     );
 
     // 4 MHz clock
     always #(PERIOD / 2) clk = ~clk;
 
     // model parameters, as the model read them
-    real r_int, c_int, ron_ref, ron_reset, r_int_delay, reset_step, cmp_offset, cmp_drift, cmp_delay;
+    real r_int, c_int, ron_ref, ron_reset, r_int_delay, cmp_offset, cmp_drift, cmp_delay;
     real leak_inn[2];
+    real reset_step[2];
     real inn_reset[2];
     real slope_ref[2];
     real delay_clocks;
@@ -72,7 +74,8 @@ module oleslope_logic_tb;
         r_int_delay = converter.analog.r_int_delay;
         leak_inn[0] = converter.analog.leak_inn[0];
         leak_inn[1] = converter.analog.leak_inn[1];
-        reset_step = converter.analog.reset_step;
+        reset_step[0] = converter.analog.reset_step[0];
+        reset_step[1] = converter.analog.reset_step[1];
         cmp_offset = converter.analog.cmp_offset;
         cmp_drift = converter.analog.cmp_drift;
         cmp_delay = converter.analog.cmp_delay;
@@ -104,31 +107,27 @@ module oleslope_logic_tb;
     endfunction
 
     // trip in clocks after DEINTEGRATE starts, -1 when the last INTEGRATE strobe already trips
-    // INTEGRATE spends 128 clocks in each chopper state, CHOP low first, and DEINTEGRATE flips
-    // every 8 clocks from CHOP low. R_int's delay takes that much off the start of each ramp
-    // and adds it at the end. The threshold drifts from the end of zeroing on.
-    function real trip_time(real value);
-        real low, high, v, start_margin, rate;
-        low = slope_in(0, value);
-        high = slope_in(1, value);
-        v = reset_step + (128.0 - delay_clocks) * low + 127.5 * high;
+    // The chopper holds one state for the whole frame. R_int's delay takes that much off the
+    // start of each ramp and adds it at the end. The threshold drifts from the end of zeroing on.
+    function real trip_time(real value, int state);
+        real rate_in, v, start_margin, rate;
+        rate_in = slope_in(state, value);
+        v = reset_step[state] + (255.5 - delay_clocks) * rate_in;
         if (v < -(cmp_offset + drift_clock * (ZERO_AGE - 0.5))) return -1.0;
-        v = reset_step + 128.0 * (low + high) + delay_clocks * (high - low - slope_ref[0]);
-        for (int segment = 0; segment < 64; segment++) begin
-            start_margin = v + cmp_offset + drift_clock * (8.0 * segment + ZERO_AGE);
-            rate = slope_ref[segment % 2] + drift_clock;
-            if (start_margin <= 0) return 8.0 * segment;
-            if (start_margin + 8.0 * rate <= 0) return 8.0 * segment - start_margin / rate;
-            v = v + 8.0 * slope_ref[segment % 2];
-        end
-        return 1e9;
+        v = reset_step[state] + 256.0 * rate_in - delay_clocks * slope_ref[state];
+        start_margin = v + cmp_offset + drift_clock * ZERO_AGE;
+        rate = slope_ref[state] + drift_clock;
+        if (start_margin <= 0) return 0.0;
+        if (rate >= 0) return 1e9;
+        return -start_margin / rate;
     endfunction
 
-    // predicted count of one frame, -1 when the last INTEGRATE strobe already trips
-    function int expected_count(real value);
+    // predicted own count of one frame, -1 when the last INTEGRATE strobe already trips
+    // and 256 when no strobe does
+    function int expected_count(real value, int state);
         real trip;
         int count;
-        trip = trip_time(value);
+        trip = trip_time(value, state);
         if (trip < 0) return -1;
         if (trip > 1000.0) return 256;
         count = $rtoi($floor(trip + 0.5));
@@ -136,28 +135,64 @@ module oleslope_logic_tb;
         return count;
     endfunction
 
-    // VIN whose trip lies the given number of clocks into DEINTEGRATE
-    function real input_for(real clocks);
+    // VIN whose trip lies the given number of clocks into DEINTEGRATE in one chopper state
+    function real input_for(real clocks, int state);
         real below, above, middle;
         below = vcm - 0.1;
         above = vcm + 0.7;
         repeat (60) begin
             middle = (below + above) / 2;
-            if (trip_time(middle) < clocks) below = middle;
+            if (trip_time(middle, state) < clocks) below = middle;
             else above = middle;
         end
         return (below + above) / 2;
     endfunction
 
-    // VIN at the centre of one code
-    // Code 0 in range spans only the first half clock, so its centre is a quarter clock in.
-    function real code_input(int wanted);
+    // VIN at the centre of one count in one chopper state
+    // Count 0 in range spans only the first half clock, so its centre is a quarter clock in.
+    function real code_input(int wanted, int state);
         real value;
-        value = input_for(wanted == 0 ? 0.25 : wanted);
-        if (expected_count(value) != wanted)
-            $fatal(1, "logic_tb: the centre of code %0d, %.6f V, predicts count %0d", wanted, value, expected_count(value));
+        value = input_for(wanted == 0 ? 0.25 : wanted, state);
+        if (expected_count(value, state) != wanted)
+            $fatal(1, "logic_tb: the centre of count %0d, %.6f V, predicts count %0d", wanted, value,
+                expected_count(value, state));
         return value;
     endfunction
+
+    // pair rule: N_low + (N_high - N_low) / 2 truncated toward zero, a clamped frame moved
+    // by the half difference of the last pair in which neither frame clamped
+    function automatic int clamped(int count);
+        return count < 0 || count > 255;
+    endfunction
+
+    task automatic pair_rule(input int own, input int state, input int partner, input logic partnered,
+                             inout int difference, inout logic have_difference,
+                             output int result, output logic combined);
+        int low, high;
+        low = state ? partner : own;
+        high = state ? own : partner;
+        result = own;
+        combined = 1'b0;
+        if (partnered) begin
+            if (!clamped(low) && !clamped(high)) begin
+                difference = high - low;
+                have_difference = 1'b1;
+                // SystemVerilog's integer division truncates toward zero, which the rule needs
+                result = low + difference / 2;
+                combined = 1'b1;
+            end else if (clamped(low) != clamped(high)) begin
+                if (!have_difference) begin
+                    result = clamped(low) ? high : low;
+                end else if (clamped(high)) begin
+                    result = low + difference / 2;
+                    combined = 1'b1;
+                end else begin
+                    result = high - (difference - difference / 2);
+                    combined = 1'b1;
+                end
+            end
+        end
+    endtask
 
     // count a failure
     task fail(input string message);
@@ -177,47 +212,78 @@ module oleslope_logic_tb;
         wrong[id] = !ok;
     endtask
 
-    // keep the frame clock the specification sets
+    // keep the frame clock and the chopper state that the specification sets
+    // The mode is latched as clock 0 ends and PHI_CHOP toggles on the same edge in chop mode.
+    // A restart (rst_n, en low, a change of mode) leaves the next frame without a partner.
+    logic ref_mode = 1'b0;
+    logic ref_chop = 1'b0;
+    logic ref_restart = 1'b1;
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             ref_tick <= 0;
             ref_valid <= 1'b0;
+            ref_mode <= 1'b0;
+            ref_chop <= 1'b0;
+            ref_restart <= 1'b1;
         end else if (!en) begin
             ref_tick <= 0;
             ref_valid <= 1'b0;
+            ref_chop <= 1'b0;
+            ref_restart <= 1'b1;
         end else begin
             ref_tick <= (ref_tick == LAST_TICK) ? 0 : ref_tick + 1;
             ref_valid <= (ref_tick == LAST_TICK);
+            if (ref_tick == 0) begin
+                ref_mode <= chop;
+                ref_chop <= chop ? !ref_chop : 1'b0;
+                if (chop != ref_mode) ref_restart <= 1'b1;
+            end
         end
     end
 
     // expected outputs
     int frame_count = 0;
+    int frame_state = 0;
     real frame_vin = 1.0;
     string frame_kind = "";
     logic [7:0] held_code = 8'd0;
     logic held_ovf = 1'b0;
     logic held_udf = 1'b0;
+    logic held_paired = 1'b0;
     logic reset_seen = 1'b0;
-    int chop_clocks[2] = '{0, 0};
+
+    // what the pair rule keeps between frames
+    int last_count = 0;
+    logic have_last = 1'b0;
+    int difference = 0;
+    logic have_difference = 1'b0;
 
     always @(negedge rst_n) begin
         held_code = 8'd0;
         held_ovf = 1'b0;
         held_udf = 1'b0;
+        held_paired = 1'b0;
         reset_seen = 1'b1;
     end
 
     // compare every output half a clock after the rising edge
     always @(negedge clk) begin : monitor
         logic [7:0] want_code;
-        logic want_ovf, want_udf, want_ref, want_chop;
-        int last_ref;
+        logic want_ovf, want_udf, want_ref, want_paired, combined;
+        int last_ref, result;
+
+        // forget the partner and the difference on a restart
+        if (ref_restart) begin
+            have_last = 1'b0;
+            have_difference = 1'b0;
+            ref_restart = 1'b0;
+        end
 
         if (ref_tick == RESET_LAST + 1) begin
             frame_vin = vin;
             frame_kind = vin_kind;
-            frame_count = expected_count(vin);
+            frame_state = ref_chop;
+            frame_count = expected_count(vin, frame_state);
         end
 
         if (reset_seen) begin
@@ -225,11 +291,17 @@ module oleslope_logic_tb;
             check_frame(CHECK_OVF, ovf === 1'b0, $sformatf("ovf %b after reset", ovf));
             check_frame(CHECK_UDF, udf === 1'b0, $sformatf("udf %b after reset", udf));
             check_frame(CHECK_VALID, valid === 1'b0, $sformatf("valid %b after reset", valid));
+            check_frame(CHECK_PAIRED, paired === 1'b0, $sformatf("paired %b after reset", paired));
             reset_seen = 1'b0;
         end else if (ref_valid) begin
-            want_code = frame_count < 0 ? 8'd0 : frame_count > 255 ? 8'd255 : frame_count[7:0];
-            want_ovf = frame_count > 255;
-            want_udf = frame_count < 0;
+            pair_rule(frame_count, frame_state, last_count, have_last && ref_mode, difference, have_difference,
+                result, combined);
+            last_count = frame_count;
+            have_last = ref_mode;
+            want_code = result < 0 ? 8'd0 : result > 255 ? 8'd255 : result[7:0];
+            want_ovf = result > 255;
+            want_udf = result < 0;
+            want_paired = combined;
             check_frame(CHECK_VALID, valid === 1'b1, $sformatf("valid %b at the end of a frame", valid));
             check_frame(CHECK_CODE, code === want_code,
                 $sformatf("code %0d where %0d was expected at VIN %.6f V", code, want_code, frame_vin));
@@ -237,17 +309,22 @@ module oleslope_logic_tb;
                 $sformatf("ovf %b where %b was expected at VIN %.6f V", ovf, want_ovf, frame_vin));
             check_frame(CHECK_UDF, udf === want_udf,
                 $sformatf("udf %b where %b was expected at VIN %.6f V", udf, want_udf, frame_vin));
+            check_frame(CHECK_PAIRED, paired === want_paired,
+                $sformatf("paired %b where %b was expected at VIN %.6f V", paired, want_paired, frame_vin));
             held_code = want_code;
             held_ovf = want_ovf;
             held_udf = want_udf;
+            held_paired = want_paired;
             frames_checked++;
-            $display("logic_tb: frame %0d, %0s, VIN %.6f V gave code %0d ovf %b udf %b, expected %0d %b %b",
-                frames_checked, frame_kind, frame_vin, code, ovf, udf, want_code, want_ovf, want_udf);
+            $display("logic_tb: frame %0d, %0s, chop %b state %0d, VIN %.6f V, own count %0d, gave code %0d ovf %b udf %b paired %b, expected %0d %b %b %b",
+                frames_checked, frame_kind, ref_mode, frame_state, frame_vin, frame_count, code, ovf, udf, paired,
+                want_code, want_ovf, want_udf, want_paired);
         end else begin
             check_clock(CHECK_VALID, valid === 1'b0, $sformatf("valid %b within a frame", valid));
             check_clock(CHECK_CODE, code === held_code, $sformatf("code %0d without valid, %0d held", code, held_code));
             check_clock(CHECK_OVF, ovf === held_ovf, $sformatf("ovf %b without valid, %b held", ovf, held_ovf));
             check_clock(CHECK_UDF, udf === held_udf, $sformatf("udf %b without valid, %b held", udf, held_udf));
+            check_clock(CHECK_PAIRED, paired === held_paired, $sformatf("paired %b without valid, %b held", paired, held_paired));
         end
 
         // check the phases against the frame clock and the predicted count
@@ -263,16 +340,7 @@ module oleslope_logic_tb;
         check_clock(CHECK_PHI_CZ, phi_cz === (ref_tick <= ZERO_LAST), $sformatf("phi_cz %b", phi_cz));
         check_clock(CHECK_PHI_STB, phi_stb === (ref_tick >= INTEGRATE_LAST && ref_tick <= DEINTEGRATE_LAST),
             $sformatf("phi_stb %b", phi_stb));
-        want_chop = ref_tick > RESET_LAST
-            && (((ref_tick > DEINTEGRATE_LAST ? DEINTEGRATE_LAST : ref_tick) - RESET_LAST - 1) / 8) % 2 == 1;
-        check_clock(CHECK_PHI_CHOP, phi_chop === want_chop, $sformatf("phi_chop %b where %b was expected", phi_chop, want_chop));
-
-        // count INTEGRATE's clocks in each chopper state, which must come out equal
-        if (ref_tick == RESET_LAST + 1) chop_clocks = '{0, 0};
-        if (phi_in === 1'b1 && (phi_chop === 1'b0 || phi_chop === 1'b1)) chop_clocks[phi_chop]++;
-        if (ref_tick == INTEGRATE_LAST + 1)
-            check_frame(CHECK_CHOP_BALANCE, chop_clocks[0] == 128 && chop_clocks[1] == 128,
-                $sformatf("INTEGRATE held %0d clocks with CHOP low and %0d with CHOP high", chop_clocks[0], chop_clocks[1]));
+        check_clock(CHECK_PHI_CHOP, phi_chop === ref_chop, $sformatf("phi_chop %b where %b was expected", phi_chop, ref_chop));
     end
 
     // wait for one clock of the reference frame, at a falling edge
@@ -284,6 +352,20 @@ module oleslope_logic_tb;
     task convert(input real value, input string kind);
         wait_tick(1);
         vin = value;
+        vin_kind = kind;
+    endtask
+
+    // convert the VIN whose trip lies some clocks into DEINTEGRATE in the next frame's chopper state
+    task convert_clocks(input real clocks, input string kind);
+        wait_tick(1);
+        vin = input_for(clocks, ref_chop);
+        vin_kind = kind;
+    endtask
+
+    // convert the centre of one count in the next frame, in that frame's chopper state
+    task convert_count(input int wanted, input string kind);
+        wait_tick(1);
+        vin = code_input(wanted, ref_chop);
         vin_kind = kind;
     endtask
 
@@ -329,57 +411,107 @@ module oleslope_logic_tb;
         #40 rst_n = 1'b1;
 
         // convert codes across the range
-        for (int k = 0; k < 32; k++) convert(code_input(1 + (k * 97) % 254), "in range");
-        convert(code_input(254), "in range");
-        convert(code_input(255), "top code");
-        convert(code_input(0), "code 0 in range");
+        for (int k = 0; k < 32; k++) convert_count(1 + (k * 97) % 254, "in range");
+        convert_count(254, "in range");
+        convert_count(255, "top code");
+        convert_count(0, "code 0 in range");
 
         // go under range, then back in range
         convert(0.9, "under range");
-        convert(code_input(100), "after under range");
+        convert_count(100, "after under range");
         convert(0.0, "VIN at ground");
-        convert(code_input(3), "after under range");
+        convert_count(3, "after under range");
         convert(0.0, "VIN at ground");
-        convert(code_input(0), "code 0 after under range");
+        convert_count(0, "code 0 after under range");
 
         // go over range, then back in range
         convert(1.8, "VIN at 1.8 V");
-        convert(code_input(200), "after over range");
-        convert(input_for(256.0), "just over range");
-        convert(code_input(255), "top code after over range");
+        convert_count(200, "after over range");
+        convert_clocks(256.0, "just over range");
+        convert_count(255, "top code after over range");
 
         // drop en within INTEGRATE
-        convert(code_input(60), "en low from clock 150");
+        convert_count(60, "en low from clock 150");
         wait_tick(150);
         pause(10);
-        convert(code_input(61), "after en low");
+        convert_count(61, "after en low");
 
         // drop en across the end of a frame
-        convert(code_input(200), "en low from clock 450");
+        convert_count(200, "en low from clock 450");
         wait_tick(450);
         pause(200);
-        convert(code_input(201), "after en low");
+        convert_count(201, "after en low");
 
         // drop en while valid is high
-        convert(code_input(17), "before en low at clock 0");
+        convert_count(17, "before en low at clock 0");
         wait_tick(0);
         pause(5);
-        convert(code_input(18), "after en low");
+        convert_count(18, "after en low");
 
         // reset in DEINTEGRATE after an over-range frame
         convert(1.8, "VIN at 1.8 V");
-        convert(code_input(150), "rst_n low at clock 350");
+        convert_count(150, "rst_n low at clock 350");
         wait_tick(350);
         pulse_reset();
-        convert(code_input(151), "after rst_n");
-        convert(code_input(5), "in range");
+        convert_count(151, "after rst_n");
+        convert_count(5, "in range");
 
         // reset in INTEGRATE after an under-range frame
         convert(0.0, "VIN at ground");
-        convert(code_input(90), "rst_n low at clock 100");
+        convert_count(90, "rst_n low at clock 100");
         wait_tick(100);
         pulse_reset();
-        convert(code_input(91), "after rst_n");
+        convert_count(91, "after rst_n");
+
+        // chop mode: the first frame stands alone, then ties both ways and odd differences
+        wait_tick(1);
+        chop = 1'b1;
+        convert_count(50, "first in chop mode");
+        convert_count(50, "pair of equal counts");
+        convert_count(51, "high one above low, tie toward low");
+        convert_count(52, "low one above high, tie toward low");
+        convert_count(55, "high three above low");
+        convert_count(58, "low three above high");
+
+        // one frame clamps with a difference known, then both, then the other end
+        convert(1.8, "high over range after a difference of -3");
+        convert(1.8, "both over range");
+        convert_count(254, "high in range after low over range");
+        convert_count(250, "pair near the top");
+        convert_count(255, "high at the top code");
+        convert(1.8, "low over range after a positive difference");
+        convert(0.0, "high under range");
+        convert_count(0, "low at count 0 after high under range");
+        convert_count(0, "high at count 0");
+        convert_count(3, "low at count 3");
+        convert(0.0, "high under range after a difference of -3");
+        convert_count(0, "low at count 0, result below 0");
+
+        // drop en in INTEGRATE, then a clamp before any pair has been seen
+        convert_count(120, "en low from clock 200 in chop mode");
+        wait_tick(200);
+        pause(10);
+        convert_count(121, "first after en low in chop mode");
+        convert(1.8, "low over range with no difference seen");
+        convert_count(122, "high after a pair without a difference");
+        convert_count(122, "low, first difference after en low");
+
+        // reset in DEINTEGRATE in chop mode
+        convert_count(180, "rst_n low at clock 400 in chop mode");
+        wait_tick(400);
+        pulse_reset();
+        convert_count(181, "first after rst_n in chop mode");
+        convert_count(183, "pair after rst_n");
+
+        // leave chop mode and come back
+        wait_tick(1);
+        chop = 1'b0;
+        convert_count(70, "first without chop");
+        convert_count(71, "own code without chop");
+        wait_tick(1);
+        chop = 1'b1;
+        convert_count(90, "first after chop mode returns");
+        convert_count(93, "pair after chop mode returns");
 
         // let the last frame end
         wait_tick(1);
@@ -390,8 +522,8 @@ module oleslope_logic_tb;
 
     // stop a bench that hangs
     initial begin
-        #(PERIOD * (LAST_TICK + 1) * 80);
-        $fatal(1, "logic_tb: no end after 80 frames");
+        #(PERIOD * (LAST_TICK + 1) * 120);
+        $fatal(1, "logic_tb: no end after 120 frames");
     end
 
 endmodule

@@ -10,15 +10,16 @@ module oleslope_reset_tb;
     logic clk = 1'b0;
     logic rst_n;
     logic en = 1'b1;
+    logic chop = 1'b1;
     logic cmp;
-    wire phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop, valid, ovf, udf;
+    wire phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop, valid, ovf, udf, paired;
     wire [7:0] code;
 
     oleslope_seq sequencer (
-        .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp),
+        .clk(clk), .rst_n(rst_n), .en(en), .chop(chop), .cmp(cmp),
         .phi_rst(phi_rst), .phi_mid(phi_mid), .phi_in(phi_in), .phi_ref(phi_ref),
         .phi_cz(phi_cz), .phi_stb(phi_stb), .phi_chop(phi_chop),
-        .code(code), .valid(valid), .ovf(ovf), .udf(udf)
+        .code(code), .valid(valid), .ovf(ovf), .udf(udf), .paired(paired)
     );
 
     // 4 MHz clock
@@ -51,18 +52,18 @@ module oleslope_reset_tb;
     always @(negedge rst_n) counting = 1'b1;
 
     always @(clk) begin : sample
-        logic [17:0] outputs;
+        logic [18:0] outputs;
         int found;
         if (counting) begin
             #1;
-            outputs = {phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop, code, valid, ovf, udf};
+            outputs = {phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop, code, valid, ovf, udf, paired};
             found = 0;
-            for (int k = 0; k < 18; k++) if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) found++;
+            for (int k = 0; k < 19; k++) if (outputs[k] !== 1'b0 && outputs[k] !== 1'b1) found++;
             samples++;
             if (found > 0) begin
                 if (unknowns < REPORT_LIMIT)
-                    $display("UNKNOWN at %0t: phi_rst %b phi_mid %b phi_in %b phi_ref %b phi_cz %b phi_stb %b phi_chop %b code %b valid %b ovf %b udf %b",
-                        $realtime, phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop, code, valid, ovf, udf);
+                    $display("UNKNOWN at %0t: phi_rst %b phi_mid %b phi_in %b phi_ref %b phi_cz %b phi_stb %b phi_chop %b code %b valid %b ovf %b udf %b paired %b",
+                        $realtime, phi_rst, phi_mid, phi_in, phi_ref, phi_cz, phi_stb, phi_chop, code, valid, ovf, udf, paired);
                 unknowns += found;
             end
         end
@@ -73,7 +74,7 @@ module oleslope_reset_tb;
     always @(negedge clk) begin
         if (valid === 1'b1) begin
             frames++;
-            $display("reset_tb: frame %0d gave code %0d ovf %b udf %b", frames, code, ovf, udf);
+            $display("reset_tb: frame %0d gave code %0d ovf %b udf %b paired %b", frames, code, ovf, udf, paired);
         end
     end
 
@@ -94,7 +95,7 @@ module oleslope_reset_tb;
         $display("reset_tb: rst_n released");
         @(posedge clk);
 
-        // under range, two codes that set every bit, over range
+        // in chop mode, under range, two codes that set every bit, over range
         frame(-1);
         frame(85);
         frame(170);
@@ -110,6 +111,13 @@ module oleslope_reset_tb;
         @(posedge clk);
         frame(255);
         frame(0);
+
+        // a pair that sets every code bit, then the mode without chopping
+        frame(85);
+        frame(170);
+        chop = 1'b0;
+        frame(170);
+        frame(85);
 
         repeat (2) @(posedge clk);
         $display("reset_tb: %0d samples, %0d frames", samples, frames);
