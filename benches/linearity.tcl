@@ -20,7 +20,7 @@ if {[lindex $argv 0] eq "-codes"} {
 if {[llength $argv] < 1 || [llength $argv] > 2} { fail "usage: linearity.tcl \[-codes FIRST LAST\] TRANSFER \[PER_CODE\]" }
 lassign $argv transfer per_code
 
-# read "vin code" lines, with ovf and udf after them from the model's sweep, in equal VIN steps
+# read "vin code" lines, with ovf, udf and in chop mode paired after them from the model's sweep, in equal VIN steps
 if {![file exists $transfer]} { fail "missing $transfer" }
 set handle [open $transfer]
 set lines [split [string trim [read $handle]] "\n"]
@@ -30,7 +30,7 @@ foreach line $lines {
     if {[regexp {^\s*#} $line]} continue
     set fields [regexp -all -inline {\S+} $line]
     lassign $fields vin code
-    if {[llength $fields] ni {2 4} || ![string is double -strict $vin] || ![string is integer -strict $code]
+    if {[llength $fields] ni {2 4 5} || ![string is double -strict $vin] || ![string is integer -strict $code]
         || $code < 0 || $code > 255 || [llength [lsearch -all -not -inline -regexp [lrange $fields 2 end] {^[01]$}]]} {
         fail "$transfer: cannot read '$line'"
     }
@@ -69,6 +69,8 @@ set width [expr {($transition($last_code) - $transition($first_transition))/doub
 if {$width < 8*$step*(1.0 - 1e-9)} { fail "$transfer has [format %.1f [expr {$width/$step}]] steps a code, fewer than 8" }
 set inl_worst 0.0
 set dnl_worst 0.0
+set widest {}
+set narrowest {}
 set missing 0
 set rows {}
 for {set k $first_transition} {$k <= $last_code} {incr k} {
@@ -77,6 +79,8 @@ for {set k $first_transition} {$k <= $last_code} {incr k} {
     if {$k < $last_code && $dnl <= -0.999} { incr missing }
     if {abs($inl) > abs($inl_worst)} { set inl_worst $inl }
     if {abs($dnl) > abs($dnl_worst)} { set dnl_worst $dnl }
+    if {$k < $last_code && ($widest eq "" || $dnl > $widest)} { set widest $dnl }
+    if {$k < $last_code && ($narrowest eq "" || $dnl < $narrowest)} { set narrowest $dnl }
     lappend rows [format "%d %.9f %.6f %.6f" $k $transition($k) $dnl $inl]
 }
 
@@ -92,5 +96,7 @@ puts [format "inl_lsb = %.6f" [expr {abs($inl_worst)}]]
 puts [format "dnl_lsb = %.6f" [expr {abs($dnl_worst)}]]
 puts [format "inl_signed_lsb = %.6f" $inl_worst]
 puts [format "lsb_mv = %.6f" [expr {$width*1e3}]]
+puts [format "widest_code_lsb = %.6f" [expr {1.0 + $widest}]]
+puts [format "narrowest_code_lsb = %.6f" [expr {1.0 + $narrowest}]]
 puts "missing_codes = $missing"
 puts "unreached_codes = $unreached"

@@ -108,9 +108,11 @@ if {[catch {exec tclsh [file join $root benches model.tcl] parameters > $paramet
 }
 if {![file isfile $parameters]} { fail "model.tcl wrote no $parameters" }
 
-# run the self-checking bench around the model
+# run the self-checking bench around the model, as the blocks give it and with a stated
+# chopped offset of 1.5 mV, where one frame of a pair clamps near either end of the range
 set logic_log [simulate $logic_image oleslope_logic_tb +model_params=$parameters]
-set failures [bench_failures $logic_log]
+set offset_log [simulate $logic_image oleslope_logic_tb_offset +model_params=$parameters +chopped_offset_mv=1.5]
+set failures [expr {[bench_failures $logic_log] + [bench_failures $offset_log]}]
 progress "sequencer bench: $failures failed checks"
 
 puts "failures = $failures"

@@ -212,13 +212,14 @@ if {$parameters_only} {
 }
 
 # convert a list of VIN with the model, each for the given frames, in chop mode or not
-proc model_sweep {name inputs {chop 0} {frames 1}} {
+proc model_sweep {name inputs {chop 0} {frames 1} {offset_mv 0}} {
     global run vvp limit
     set handle [open [file join $run $name.vin] w]
     foreach vin $inputs { puts $handle [format %.9f $vin] }
     close $handle
     if {[catch {exec timeout $limit vvp -n $vvp +model_params=[file join $run model.params] +vin_list=[file join $run $name.vin] \
-            +transfer=[file join $run $name.txt] +chop=$chop +frames_per_vin=$frames > [file join $run $name.vvp.log] 2>@1}]} {
+            +transfer=[file join $run $name.txt] +chop=$chop +frames_per_vin=$frames +chopped_offset_mv=$offset_mv \
+            > [file join $run $name.vvp.log] 2>@1}]} {
         fail "model run $name stopped (see [file join $run $name.vvp.log])"
     }
     set handle [open [file join $run $name.txt]]
@@ -241,6 +242,21 @@ progress "model sweep of $count conversions"
 model_sweep transfer $inputs
 if {[catch {exec tclsh [file join $benches linearity.tcl] [file join $run transfer.txt] [file join $run linearity.txt] 2>@1} linearity_figures]} {
     fail "linearity: $linearity_figures"
+}
+
+# sweep every code in chop mode with a stated offset of the pair and mirror, each frame's code
+# combining it with the frame before, whose VIN lies one step lower
+set chop_figures {}
+foreach offset_mv {0.65 1.5} {
+    set tag chop_[string map {. p} $offset_mv]
+    progress "model sweep of $count conversions in chop mode, $offset_mv mV chopped offset"
+    model_sweep $tag $inputs 1 1 $offset_mv
+    if {[catch {exec tclsh [file join $benches linearity.tcl] [file join $run $tag.txt] [file join $run ${tag}_linearity.txt] 2>@1} text]} {
+        fail "linearity in chop mode at $offset_mv mV: $text"
+    }
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { lappend chop_figures "${tag}_$name = $value" }
+    }
 }
 
 # model codes at the two conversion points, two frames in chop mode as the conversion bench runs
@@ -267,6 +283,7 @@ dict for {point vin_fs} $conversions {
 # figures
 puts $parameter_figures
 puts $linearity_figures
+puts [join $chop_figures "\n"]
 foreach point {mid above} {
     puts "model_code_$point = [dict get $model_codes $point]"
     puts "transistor_code_$point = [dict get $transistor_codes $point]"

@@ -37,6 +37,7 @@ module oleslope_analog_model (
     real ota_sum[2][TABLE_SIZE];   // OUT + vd, rising
     int  ota_points[2];
     int  segment[2] = '{0, 0};
+    real chopped_offset = 0.0;     // stated offset of the pair and mirror, sign set by the chopper (V)
     real ron_vin[TABLE_SIZE];      // S_in on resistance over VIN
     real ron_in[TABLE_SIZE];
     int  ron_points;
@@ -69,6 +70,7 @@ module oleslope_analog_model (
         int seen_delay, seen_line, state;
 
         if (!$value$plusargs("model_params=%s", path)) $fatal(1, "model: no +model_params=FILE");
+        if ($value$plusargs("chopped_offset_mv=%f", chopped_offset)) chopped_offset = chopped_offset * 1e-3;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "model: cannot open %s", path);
         ota_points = '{0, 0};
@@ -139,13 +141,18 @@ module oleslope_analog_model (
         return ron_in[k-1] + (ron_in[k] - ron_in[k-1]) * (v - ron_vin[k-1]) / (ron_vin[k] - ron_vin[k-1]);
     endfunction
 
-    // solve OUT from INN = VCM - vd(OUT) and OUT = INN - v_cap, on the chopper state's table
+    // offset that a stated mismatch of the pair and mirror adds to INN in this chopper state
+    function real offset_now();
+        return chop ? -chopped_offset : chopped_offset;
+    endfunction
+
+    // solve OUT from INN = VCM - vd(OUT) - offset and OUT = INN - v_cap, on the chopper state's table
     // OUT + vd(OUT) rises with OUT, so the segment that holds the solution is walked to
     // from the last one. Beyond the table's ends OUT stays at the end and INN follows C_int.
     task settle();
         real target, fraction;
         int last, k;
-        target = vcm - v_cap;
+        target = vcm - offset_now() - v_cap;
         last = ota_points[chop] - 1;
         k = segment[chop];
         if (target <= ota_sum[chop][0]) begin
@@ -159,7 +166,7 @@ module oleslope_analog_model (
             while (target > ota_sum[chop][k+1]) k++;
             fraction = (target - ota_sum[chop][k]) / (ota_sum[chop][k+1] - ota_sum[chop][k]);
             out = ota_out[chop][k] + fraction * (ota_out[chop][k+1] - ota_out[chop][k]);
-            inn = vcm - (ota_vd[chop][k] + fraction * (ota_vd[chop][k+1] - ota_vd[chop][k]));
+            inn = vcm - offset_now() - (ota_vd[chop][k] + fraction * (ota_vd[chop][k+1] - ota_vd[chop][k]));
             segment[chop] = k;
         end
     endtask

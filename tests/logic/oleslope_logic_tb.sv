@@ -79,21 +79,23 @@ module oleslope_logic_tb;
         cmp_offset = converter.analog.cmp_offset;
         cmp_drift = converter.analog.cmp_drift;
         cmp_delay = converter.analog.cmp_delay;
-        $display("logic_tb: model read %0d and %0d OTA points, %0d S_in points",
-            converter.analog.ota_points[0], converter.analog.ota_points[1], converter.analog.ron_points);
+        $display("logic_tb: model read %0d and %0d OTA points, %0d S_in points, chopped offset %.3f mV",
+            converter.analog.ota_points[0], converter.analog.ota_points[1], converter.analog.ron_points,
+            converter.analog.chopped_offset * 1e3);
     endtask
 
-    // find INN where RESET leaves it in one chopper state, OUT + vd(OUT) = VCM
+    // find INN where RESET leaves it in one chopper state, OUT + vd(OUT) = VCM less the stated offset
     task find_reset_point(input int state);
-        real below, above, fraction;
+        real below, above, fraction, offset;
         int found;
         found = 0;
+        offset = state ? -converter.analog.chopped_offset : converter.analog.chopped_offset;
         for (int k = 1; k < converter.analog.ota_points[state]; k++) begin
-            below = converter.analog.ota_sum[state][k-1] - vcm;
-            above = converter.analog.ota_sum[state][k] - vcm;
+            below = converter.analog.ota_sum[state][k-1] - vcm + offset;
+            above = converter.analog.ota_sum[state][k] - vcm + offset;
             if (!found && below <= 0 && above > 0) begin
                 fraction = -below / (above - below);
-                inn_reset[state] = vcm - (converter.analog.ota_vd[state][k-1]
+                inn_reset[state] = vcm - offset - (converter.analog.ota_vd[state][k-1]
                     + fraction * (converter.analog.ota_vd[state][k] - converter.analog.ota_vd[state][k-1]));
                 found = 1;
             end
@@ -362,6 +364,13 @@ module oleslope_logic_tb;
         vin_kind = kind;
     endtask
 
+    // convert the centre of one count in a given chopper state in the next frame
+    task convert_count_in(input int wanted, input int state, input string kind);
+        wait_tick(1);
+        vin = code_input(wanted, state);
+        vin_kind = kind;
+    endtask
+
     // convert the centre of one count in the next frame, in that frame's chopper state
     task convert_count(input int wanted, input string kind);
         wait_tick(1);
@@ -486,6 +495,17 @@ module oleslope_logic_tb;
         convert_count(3, "low at count 3");
         convert(0.0, "high under range after a difference of -3");
         convert_count(0, "low at count 0, result below 0");
+
+        // hold VIN near each end for four frames, where a chopped offset clamps one state only,
+        // after a pair on one VIN a few codes further in, whose difference is the offset's alone
+        convert_count(250, "a few codes below the top");
+        convert(vin, "a few codes below the top, held");
+        convert_count_in(254, 1, "near the top, count 254 with PHI_CHOP high");
+        repeat (3) convert(vin, "near the top, held");
+        convert_count(4, "a few codes above the bottom");
+        convert(vin, "a few codes above the bottom, held");
+        convert_count_in(1, 0, "near the bottom, count 1 with PHI_CHOP low");
+        repeat (3) convert(vin, "near the bottom, held");
 
         // drop en in INTEGRATE, then a clamp before any pair has been seen
         convert_count(120, "en low from clock 200 in chop mode");

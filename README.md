@@ -17,11 +17,11 @@ with VCM = 1.0 V and VREFN = 0.5 V, so 1 LSB is 1.953 mV at the input. One resis
                                         |    Miller, Cc + Rz)                (zeroed by PHI_CZ, strobed under PHI_STB)
                                         +-- PHI_CHOP
                                 oleslope_bias (beta multiplier, start-up) --> OTA sinks, IBCMP --> comparator bias
-                                oleslope_seq (SystemVerilog): CMP in; PHI_RST PHI_MID PHI_IN PHI_REF PHI_CZ PHI_STB PHI_CHOP out; code[7:0] valid ovf udf
+                                oleslope_seq (SystemVerilog): CMP, chop in; PHI_RST PHI_MID PHI_IN PHI_REF PHI_CZ PHI_STB PHI_CHOP out; code[7:0] valid ovf udf paired
 
 The comparator's reference input is the summing node INN, not VCM. A supply edge that the Miller OTA passes to OUT also reaches INN through C_int, so it stays common mode at the comparator, and the OTA offset drops out of the threshold. S_rst1 and S_rst2 with S_mid form a T-switch, so the open reset switch facing INN has almost no voltage across it.
 
-Both offsets are cancelled without a storage capacitor on the summing node. The OTA is chopper-stabilised: an input chopper swaps INN and VCM between the gates of the input pair, and an output chopper swaps which drain drives the mirror's gate line and which drives the second stage, so the loop keeps its sign while the offset of the pair and the mirror changes sign every 8 clocks. INTEGRATE holds 16 whole chop periods, so the offset's charge cancels there exactly. The comparator zeroes while RESET shorts C_int, because its two inputs are then one node whatever the supply does. It stores its offset by output offset storage on capacitor pairs behind its gain stages, and holds that zero for the rest of the frame. Its latch evaluates only while PHI_STB is high, from the last strobe of INTEGRATE to the end of DEINTEGRATE.
+Both offsets are cancelled without a storage capacitor on the summing node. The comparator zeroes while RESET shorts C_int, because its two inputs are then one node whatever the supply does. It stores its offset by output offset storage on capacitor pairs behind its gain stages, and holds that zero for the rest of the frame. Its latch evaluates only while PHI_STB is high, from the last strobe of INTEGRATE to the end of DEINTEGRATE. The OTA is chopper-stabilised: an input chopper swaps INN and VCM between the gates of the input pair, and an output chopper swaps which drain drives the mirror's gate line and which drives the second stage, so the loop keeps its sign while the offset of the pair and the mirror changes sign. The chopper flips only in chop mode, once a frame, one clock after S_rst closes, and the code combines two frames taken in opposite chopper states (see Chop mode). A flip inside a slope would hand the pair's gates, about 0.6 pF, from INN to VCM while the loop is still pulling INN back after a supply edge, and would sample the ripple into C_int.
 
 ## Results
 
@@ -188,15 +188,35 @@ Every frame lasts 533 clocks (133.25 us). All logic changes on the rising clock 
 
 | Frame clocks | Phase | Switches closed | PHI_CZ | PHI_STB | PHI_CHOP |
 |---|---|---|---|---|---|
-| 0 to 18 | RESET, zeroing | S_rst1, S_rst2 | high | low | low |
-| 19 | RESET | S_rst1, S_rst2 | low | low | low |
-| 20 to 275 | INTEGRATE | S_in, S_mid | low | high on clock 275 only | toggles at the start of clocks 28, 36, ..., 268 |
-| 276 to 531 | DEINTEGRATE | S_ref, S_mid, until the first strobe that finds OUT above INN | low | high | toggles at the start of clocks 276, 284, ..., 524 |
+| 0 | RESET, zeroing | S_rst1, S_rst2 | high | low | the frame before's state |
+| 1 to 18 | RESET, zeroing | S_rst1, S_rst2 | high | low | toggles at the start of clock 1 in chop mode, low otherwise |
+| 19 | RESET | S_rst1, S_rst2 | low | low | holds |
+| 20 to 275 | INTEGRATE | S_in, S_mid | low | high on clock 275 only | holds |
+| 276 to 531 | DEINTEGRATE | S_ref, S_mid, until the first strobe that finds OUT above INN | low | high | holds |
 | after the trip, and clock 532 | HOLD | S_mid | low | low from clock 532 | holds |
 
-The count is the number of DEINTEGRATE strobes that still find OUT below INN. The code register, `ovf` and `udf` are written at clock 0 of the next frame with a one-clock `valid` pulse. If all 256 strobes find OUT below INN, the code is 255 with `ovf`. If the last strobe of INTEGRATE has already tripped, VIN lies below VCM, and the code is 0 with `udf`. A low `en` returns the sequencer to RESET and keeps the last code.
+The count is the number of DEINTEGRATE strobes that still find OUT below INN. The code register, `ovf`, `udf` and `paired` are written at clock 0 of the next frame with a one-clock `valid` pulse. A frame that finds OUT below INN at all 256 strobes is over range, and one whose last strobe of INTEGRATE has already tripped (VIN below VCM) is under range. A low `en` returns the sequencer to RESET and keeps the last code. A frame cut by `en` or `rst_n` writes no code.
 
-PHI_CZ ends one clock before S_rst opens, so the comparator's zero is taken with its inputs shorted and settled. PHI_CHOP flips on rising edges, half a clock from every strobe, and the comparator reads the voltage on C_int, which does not move when the chopper flips. DEINTEGRATE ends at the trip, so up to 8 clocks of the OTA's offset current stay unbalanced, about 0.002 LSB a clock per mV of offset.
+PHI_CZ ends one clock before S_rst opens, so the comparator's zero is taken with its inputs shorted and settled. In chop mode PHI_CHOP flips one clock after S_rst closes, so the charge that the flip moves goes into a shorted C_int, and the comparator's zero is taken 17 clocks later with the new state settled. The chopper holds its state through both slopes, so no flip meets a supply edge while C_int integrates.
+
+## Chop mode
+
+With `chop` low every code is its own frame's count, the OTA runs with PHI_CHOP low, and the comparator is zeroed in every frame. With `chop` high, consecutive frames convert in opposite chopper states, so the offset of the OTA's input pair and mirror changes sign from frame to frame, and each code combines the count of its frame with the count of the frame before:
+
+    code = N_low + (N_high - N_low) / 2,   the division truncated toward zero
+
+where N_low is the count of the frame with PHI_CHOP low and N_high that of the frame with it high. Ties go toward N_low, so every code is 1 LSB wide, and what is left of the offset is at most 0.5 LSB of either sign. `chop` is latched at clock 0 of each frame, and the rate stays one code a frame.
+
+| Case | Code | `paired` |
+|---|---|---|
+| `chop` low | the frame's own count | low |
+| first frame after `rst_n`, after `en` rises or after `chop` changes | the frame's own count | low |
+| neither frame of the pair over or under range | N_low + (N_high - N_low) / 2 | high |
+| exactly one frame over or under range, a pair with neither out of range seen since the restart | the other frame's count moved by half the difference of the last such pair (N_low + D / 2, or N_high - (D - D / 2)) | high |
+| exactly one frame out of range, no such pair seen since the restart | the other frame's own count | low |
+| both frames out of range | the frame's own count | low |
+
+The result is clamped to 0..255 with `udf` below 0 and `ovf` above 255, and a frame's own count reads 0 with `udf` under range and 255 with `ovf` over range, as with `chop` low. A step of VIN settles in two codes, so a multiplexer in front of VIN must either convert with `chop` low or drop the first code after a change of channel.
 
 ## Ports
 
@@ -208,7 +228,9 @@ PHI_CZ ends one clock before S_rst opens, so the comparator's zero is taken with
 | VREFN | in | 0.5 V reference, sinks the de-integration current (at most 110 nA) |
 | clk | in | 4 MHz, 50% duty |
 | rst_n, en | in | asynchronous reset (active low), convert continuously |
+| chop | in | chop mode, latched at clock 0 of each frame |
 | code[7:0], valid, ovf, udf | out | result, one-clock strobe per frame, out-of-range flags |
+| paired | out | high with a code that combines two frames, low with a frame's own code |
 
 The sequencer drives the analog part through these internal phases, all 0 V or VDD and changing on the rising clock edge:
 
@@ -219,7 +241,7 @@ The sequencer drives the analog part through these internal phases, all 0 V or V
 | PHI_IN, PHI_REF | S_in, S_ref |
 | PHI_CZ | the comparator's zeroing switches |
 | PHI_STB | the comparator's latch, gated with the falling clock inside the comparator |
-| PHI_CHOP | the OTA's chopper state (low gives INN on the XM1 side, whose drain drives the mirror's gate line) |
+| PHI_CHOP | the OTA's chopper state (low gives INN on the XM1 side, whose drain drives the mirror's gate line), toggled only at the start of clock 1 in chop mode |
 
 ## Simulation cost
 
