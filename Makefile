@@ -39,8 +39,10 @@ range: build
 	$(SIGNOFF) sim $(CONFIG) range --corner tt --samples 0 --at vin_first_fs=1.2 --out build/range/over
 	$(SIGNOFF) sim $(CONFIG) range --corner ss_cold --samples 0 --at vin_first_fs=-2 --out build/range/zero
 
-# Run the ripple at every 62.5 ns of its 1 us period (outside CI)
-RIPPLE_DELAYS := 0,62.5,125,187.5,250,312.5,375,437.5,500,562.5,625,687.5,750,812.5,875,937.5
+# Run the ripple at every 62.5 ns of its 1 us period, at mid-scale and 0.4 LSB below it (outside CI)
+# Each run's four rippled frames meet the ripple at its delay and 750, 500 and 250 ns later,
+# so four delays cover the sixteen phases.
+RIPPLE_DELAYS := 0,62.5,125,187.5
 ripple-sweep: build
 	for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) ripple --corner $$corner --samples 0 --at ripple_delay_ns=$(RIPPLE_DELAYS) \

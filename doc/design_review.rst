@@ -193,12 +193,12 @@ The plan first stored the OTA's offset on a 5 pF capacitor in series with its in
      - With the OTA's offset sampled on a series capacitor, a 50 mV ripple edge 125 ns before the sample opens leaves 2.3 to 6.1 mV on the summing node for the whole frame, 1.8 to 4.6 LSB.
      - critical
      - The OTA is chopped, which samples nothing. The comparator zeroes while S_rst1 and S_rst2 short C_int, so its two inputs are one node whatever the supply does, and PHI_CZ ends one clock before S_rst opens.
-     - ``supply_ripple`` and its project rows on the new circuit, and ``supply_ripple_zeroing`` with a ripple edge ending 62.5, 125 and 250 ns before PHI_CZ ends, at tt and ss_cold. The zeroing holds at 62.5 and 125 ns. At 250 ns every ripple edge also ends on a chopper flip, and the chopper's sampling of INN (the design note on chopper flips that follow a supply edge) moves the code by +4 to +6 LSB, so that row, ``supply_ripple_chop_flip`` and ``supply_ripple_alignment`` stand in ``signoff/pending``.
+     - ``supply_ripple`` and its project rows on the new circuit, and ``supply_ripple_zeroing`` with a ripple edge ending 62.5, 125 and 250 ns before PHI_CZ ends, at tt and ss_cold. The chopper that flipped inside the slopes failed the 250 ns case (E1 below), and chop mode repairs it.
    * - A2
      - The sampling switch's charge on 5 pF was three to six times the offset budget.
      - serious
-     - Removed with the input offset storage. The chopper's net charge into INN over a pair of flips has its own budget of 0.02 fC.
-     - ``chopper_charge`` at every corner, in the closed integrator loop. It is missed (up to 0.26 fC a pair against 0.02 fC) and stands in ``signoff/pending`` with its attempts.
+     - Removed with the input offset storage. The chopper flipping inside the slopes left up to 0.26 fC a pair of flips against a budget of 0.02 fC, and chop mode moves its only flip into RESET, where C_int is shorted. What is left is the difference of the voltage that RESET leaves on C_int between the two chopper states.
+     - ``chopper_flip_residue`` at every corner, within 0.02 mV.
    * - A3
      - Leakage into the stored node drifted the offset by 1.0 mV over a 10-bit frame at ff_hot, and the stored node's switches alone spent the leakage budget into INN.
      - serious
@@ -214,3 +214,44 @@ The plan first stored the OTA's offset on a 5 pF capacitor in series with its in
      - serious
      - CI judges the cancellation under mismatch at 8 bits, on the same circuit. The 10-bit sweeps are make targets with the 10-bit mode.
      - ``conversion_mismatch_cancelled``, and CI's wall time in the README.
+
+Review of the landed offset cancellation, and of chop mode
+----------------------------------------------------------
+
+The landed design, with the comparator zeroed in RESET and the OTA chopped every 8 clocks, was read and run with its open rows, and the change to chop mode was then reviewed by reading and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With a falling ripple edge ending on each chopper flip inside the slopes, the mid-scale code moved by +6 LSB at tt and +4 LSB at ss_cold, and with flips 120 ns after an edge by -2 LSB at ss_cold. Each flip hands the pair's gates, about 0.6 pF, between INN and VCM while the loop is still pulling INN back.
+     - serious
+     - Chop mode. PHI_CHOP toggles only at the start of clock 1, one clock after S_rst closes, and holds through both slopes, so its charge goes into a shorted C_int. Consecutive frames convert in opposite chopper states and each code combines two of them.
+     - The ripple bench runs chop mode over six frames and judges the own count of each of its four rippled frames, two in each chopper state, against the clean frame in the same state, and the codes of the three rippled pairs: ``supply_ripple`` and its project rows, ``supply_ripple_zeroing`` and ``supply_ripple_chop_flip`` with ripple edges ending on the clock-1 flip in both states, at tt and ss_cold.
+   * - E2
+     - A current of 1 pA out of one node of the first storage pair moves the stored zero by 0.029 mV over 517 us at ff_hot, while the kit gives both nodes the same leakage, so ``comparator_zero_drift`` cannot see a difference between them.
+     - serious at 10 bits
+     - Not built. The drift row is to take a stated leakage difference of 10% of one node's leakage, and the first pair's sensitivity is to be lowered with a larger storage capacitor or more gain ahead of it. It stands in ``signoff/pending``.
+     - None yet.
+   * - P1
+     - Ties to even in the pair's mean make every even code up to 2 LSB wide and every odd code nearly missing where half the pair's difference lies near 0.5 LSB, and turn a -1 LSB shift in each frame into -2 LSB.
+     - serious
+     - The code is N_low + (N_high - N_low) / 2 with the division truncated toward zero, so ties go toward the frame with PHI_CHOP low.
+     - The logic bench's ties both ways and differences of +3 and -3 against a pair rule computed in the bench, the planted fault ``seq_pair_shift_floor`` (a shift in place of the division, caught by ``logic_bench``), and ``model_chop_missing_codes`` and ``model_chop_inl`` with the model swept over every code in chop mode at chopped offsets of 0.65 and 1.5 mV.
+   * - P2
+     - Clamping a pair when either frame clamps gives up to +5 LSB with ``ovf`` near the top and -3 LSB with ``udf`` near the bottom at 1 sigma of OTA offset.
+     - serious
+     - The clamp and the flags apply to the pair's result. When exactly one frame clamps, the code is the other frame's count moved by half the difference of the last pair in which neither clamped, or that frame's own count until such a pair has been seen since the restart.
+     - The logic bench's clamp cases at both ends, with and without a difference seen, and the same bench run a second time with a chopped offset of 1.5 mV in the model, where VIN held near either end clamps one chopper state only. The bench also shows that a difference taken across a step of VIN is carried into the clamped codes that follow (the design note on chop-mode clamps after a step).
+   * - P3
+     - Two frames for every chop-mode code take CI past 30 minutes on 8 cores.
+     - serious
+     - The conversion bench prints the first frame's own code and the pair's code from one two-frame run, so the locked rows and the chop-mode rows share runs, and each ripple run judges four rippled frames and three pairs. ngspice's trtol is set back to 7 (``set xtrtol=7``), which takes a quarter to a third off a frame and moves no code boundary by 0.05 LSB (the design note on the conversion time step).
+     - CI's wall time and the run table in the README. CI stays over 30 minutes, and ``ci-wall-time`` stands in ``signoff/pending`` with the measured figure.
+
