@@ -69,8 +69,10 @@ XMV2 VR VR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 p
 * Output offset storage, top plates on the floating side. The preamplifier driven
 * hard sets each pair's nodes up to 0.6 V apart, and their switches' leakage then
 * differs by about 1 pA per volt. Each pair is sized by the gain ahead of it.
-XCA1 G3P D2P sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCA2 G3N D2N sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* The first pair is 2.4 pF, because only about 22 of gain lies ahead of it and a
+* 10% leakage difference between its nodes would move the zero by 0.043 mV on 0.8 pF.
+XCA1 G3P D2P sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6
+XCA2 G3N D2N sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6
 XCB1 G4P D3P sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 XCB2 G4N D3N sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 XCC1 LP D4P sky130_fd_pr__cap_mim_m3_1 w=10 l=10

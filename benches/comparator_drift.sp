@@ -7,5 +7,6 @@
 .param hold_mv=0
 .csparam hold_mv={hold_mv}
 .include comparator_fixture.inc
+.include comparator_leak.inc
 .include comparator_drift.inc
 .end

@@ -90,7 +90,7 @@ The ripple bench also prints the ripple's own share of OUT less INN at the first
 
 ### Open items
 
-Four project rows are missed and stand in `signoff/pending` with their best figures and attempts. All four come from the input chopper. A flip hands each gate of the input pair, with its charge, from INN to VCM and back, so the chopper acts as a capacitor of a few hundred fF switched between the two inputs. In the quiet loop what is left of the switch charge and the pair's drain swap gives up to 0.26 fC a pair of flips (chopper_charge), about 0.3 LSB at mid-scale at ss_cold, which the model leaves out (model_agreement reads -1 there). Where a supply edge ends just before a flip, the loop has not yet pulled INN back after the Miller OTA passed the edge to OUT, and the flip takes a few fC from C_int each time, so the code moves by -2 LSB with flips 120 ns after an edge and by up to +6 LSB with an edge ending on every flip (the design notes on the mid-scale code with the chopper running and on chopper flips that follow a supply edge). The locked supply_ripple row, whose four phases leave at least 307 ns between an edge and a flip, holds. A higher supply rejection at OUT at tens of megahertz is the fix in view.
+`signoff/pending` lists what is not met or not built. The chopper's switches still have the sizes that were chosen for flips inside the slopes, so the OTA's phase margin at two crossing corners (50.3 deg at ss_hot, 54.7 deg at ff_low_hot) stays below the 55 deg that its row holds at the CI corners, and the chopper's halves are not yet drawn symmetric in D1 and D2. The comparator's drift row does not yet take a leakage difference between the two nodes of a storage pair. The 10-bit mode and power-down are not built. CI takes longer than the plan's 30 minutes on 8 cores (see Simulation cost).
 
 ## Core layout
 
@@ -112,9 +112,9 @@ The schematic lists every drawn finger as its own device, because the PDK's mode
 
 ## Real-number model
 
-model/oleslope_analog_model.sv models the analog part between the sequencer's switch phases and CMP, and model/oleslope_model.sv joins it to rtl/oleslope_seq.sv, so the model and the transistors run one sequencer. Between clock edges the voltage on C_int moves by the current through R_int and the closed input switch, (VIN - INN) / (R_int + Ron(S_in, VIN)) in INTEGRATE and (VREFN - INN) / (R_int + Ron(S_ref)) in DEINTEGRATE, plus the leakage into INN with its sign (current into INN counts positive, taken for each chopper state). INN follows OUT through the OTA's static transfer, one table for each chopper state, so the OTA's offset changes with PHI_CHOP as the chopped OTA's does, and its finite gain over OUT acts on the current. OUT stays at the table's end where the OTA runs out of swing. RESET discharges C_int through S_rst1 and S_rst2 and leaves its measured step as it ends. R_int's current follows each switch change late by its own delay. The comparator stores OUT less INN as PHI_CZ falls, so a zeroing that ends after S_rst opens keeps part of the ramp. It strobes only while PHI_STB is high, compares OUT with INN on the falling edge against its threshold after zeroing, which drifts from the end of zeroing at the measured rate, and answers after its delay. The model leaves out the chopper's charge at each flip, which the chopper_charge row holds apart.
+model/oleslope_analog_model.sv models the analog part between the sequencer's switch phases and CMP, and model/oleslope_model.sv joins it to rtl/oleslope_seq.sv, so the model and the transistors run one sequencer. Between clock edges the voltage on C_int moves by the current through R_int and the closed input switch, (VIN - INN) / (R_int + Ron(S_in, VIN)) in INTEGRATE and (VREFN - INN) / (R_int + Ron(S_ref)) in DEINTEGRATE, plus the leakage into INN with its sign (current into INN counts positive, taken for each chopper state). INN follows OUT through the OTA's static transfer, one table for each chopper state, so the OTA's offset changes with PHI_CHOP as the chopped OTA's does, and its finite gain over OUT acts on the current. OUT stays at the table's end where the OTA runs out of swing. RESET discharges C_int through S_rst1 and S_rst2 and leaves its measured step as it ends, one step for each chopper state. R_int's current follows each switch change late by its own delay. The comparator stores OUT less INN as PHI_CZ falls, so a zeroing that ends after S_rst opens keeps part of the ramp. It strobes only while PHI_STB is high, compares OUT with INN on the falling edge against its threshold after zeroing, which drifts from the end of zeroing at the measured rate, and answers after its delay. A stated offset of the pair and mirror can be added with `+chopped_offset_mv=`, with its sign set by PHI_CHOP, to run the pair rule against a die's offset.
 
-The model bench (`model`) takes every parameter from block runs at the corner of the row, with the cells that signoff gives it, and then runs the model over every code and two transistor conversions. R_int is scaled by the body coefficients of res_xhigh_po (tc1 = -1.47e-3 - 5e-7 rs per kelvin, tc2 = 2.7e-6, tnom 25 C), which ngspice drops. Its parameters in CI's run of commit bcd8516 were:
+The model bench (`model`) takes every parameter from block runs at the corner of the row, with the cells that signoff gives it, and then runs the model over every code with `chop` low, over every code in chop mode with a chopped offset of 0.65 and of 1.5 mV, and two transistor conversions of two frames each in chop mode. The chop-mode sweeps change VIN every frame, so each code combines a frame with the frame before it at an input 1/16 LSB lower, as a slow ramp does on silicon. The agreement rows compare the first frame's own code and the pair's code at mid-scale and 0.4 LSB above it. They cover the two points only, where the converter's offset decides the code, and not the ends of the range or a stated offset. R_int is scaled by the body coefficients of res_xhigh_po (tc1 = -1.47e-3 - 5e-7 rs per kelvin, tc2 = 2.7e-6, tnom 25 C), which ngspice drops. Its parameters in CI's run of commit bcd8516 were:
 
 | Parameter | tt | ss_cold | ff_hot | Block run |
 |---|---|---|---|---|
@@ -129,7 +129,7 @@ The model bench (`model`) takes every parameter from block runs at the corner of
 | Comparator zero drift | -71 uV/ms | -104 uV/ms | -60 uV/ms | comparator drift deck, 517 us with the preamplifier held at -300 mV |
 | Comparator delay at that threshold | 1.08 ns | 1.63 ns | 0.89 ns | same as the threshold |
 
-The sequencer's own bench (`logic`, tests/logic/) converts 54 frames around the same model at tt, codes across the range, 0 and 255, both out-of-range inputs, `en` dropped and raised and `rst_n` asserted in the middle of a frame. It checks every code, flag, `valid` pulse and switch phase, PHI_CZ, PHI_STB and PHI_CHOP on every clock, and INTEGRATE's 128 clocks in each chopper state, against the count that the model's parameters predict from the charge balance, with each input at the centre of its code. The reset test holds `rst_n` low for four clocks, releases it, and counts the output bits that are X or Z at every clock edge from then on, over seven frames with a second reset in the middle of one and CMP driven by the test to reach both flags and every code bit, on all 18 outputs with the three new phases. Both run in Icarus 13. Two planted faults reach the logic bench: seq_last_deint_tick ends DEINTEGRATE one strobe early (62 failed checks in the fault run of CI's run of commit bcd8516), and seq_zero_after_reset ends the comparator's zeroing at clock 20, after S_rst opens, so the stored zero holds part of the ramp (103 failed checks).
+The sequencer's own bench (`logic`, tests/logic/) converts about 100 frames around the same model at tt, first with `chop` low (codes across the range, 0 and 255, both out-of-range inputs, `en` dropped and raised and `rst_n` asserted in the middle of a frame) and then in chop mode: a first frame on its own, pairs with ties both ways and differences of +3 and -3, one frame over or under range with and without a difference seen since the restart, both frames out of range, results clamped at both ends, VIN held near either end, `en` and `rst_n` in the middle of a chop-mode frame, and `chop` dropped and raised. It checks every code, flag, `paired`, `valid` pulse and switch phase, PHI_CZ, PHI_STB and PHI_CHOP on every clock, against the count that the model's parameters predict from the charge balance in the frame's chopper state, combined by a pair rule written in the bench, with each input at the centre of its count. The bench runs twice, as the blocks give the model and with a chopped offset of 1.5 mV, where VIN held near either end clamps one chopper state only. The reset test holds `rst_n` low for four clocks, releases it, and counts the output bits that are X or Z at every clock edge from then on, over eleven frames in chop mode and out of it, with a second reset in the middle of one and CMP driven by the test to reach both flags and every code bit, on all 19 outputs. Both run in Icarus 13. Three planted faults reach the logic bench: seq_last_deint_tick ends DEINTEGRATE one strobe early, seq_zero_after_reset ends the comparator's zeroing at clock 20, after S_rst opens, so the stored zero holds part of the ramp, and seq_pair_shift_floor takes the pair's half difference by an arithmetic shift, which rounds an odd negative difference toward minus infinity.
 
 The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd by flow/config.mk and flow/oleslope_seq.sdc (`flow` bench, or `make flow` into build/flow). The SDC sets the 4 MHz clock and a 5% derate, takes `cmp` 125 to 185 ns after the rising edge (the comparator's latch changes after the falling edge, within its 60 ns decision budget), and constrains every output. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, and a hook at its end writes each corner's worst slack, which the bench reads beside the detailed router's violation report. The routed block holds 221 cells on about 71 um by 71 um.
 
