@@ -237,8 +237,8 @@ The landed design, with the comparator zeroed in RESET and the OTA chopped every
    * - E2
      - A current of 1 pA out of one node of the first storage pair moves the stored zero by 0.029 mV over 517 us at ff_hot, while the kit gives both nodes the same leakage, so ``comparator_zero_drift`` cannot see a difference between them.
      - serious at 10 bits
-     - Not built. The drift row is to take a stated leakage difference of 10% of one node's leakage, and the first pair's sensitivity is to be lowered with a larger storage capacitor or more gain ahead of it. It stands in ``signoff/pending``.
-     - None yet.
+     - The drift testbench places a replica of the zeroing switch at the chosen node's voltage and takes a tenth of its drain current out of the P nodes or the N nodes of all three pairs. On the 0.8 pF first pair that read up to 0.074 mV, and the first pair is now 2.4 pF (the design note on the comparator's storage leakage difference).
+     - ``comparator_zero_drift`` at ff_hot with the preamplifier held at -300 and +300 mV and the extra leakage on either node.
    * - P1
      - Ties to even in the pair's mean make every even code up to 2 LSB wide and every odd code nearly missing where half the pair's difference lies near 0.5 LSB, and turn a -1 LSB shift in each frame into -2 LSB.
      - serious

@@ -18,8 +18,8 @@ set_input_delay -clock clk -min [expr {$period / 2}] [get_ports cmp]
 set_input_delay -clock clk -max [expr {$period / 2 + $decision_ns}] [get_ports cmp]
 
 # time the microcontroller's controls
-# Both are launched by the microcontroller's registers on the same rising edge, so one plain delay holds.
-set_input_delay -clock clk 50.0 [get_ports {rst_n en}]
+# All three are launched by the microcontroller's registers on the same rising edge, so one plain delay holds.
+set_input_delay -clock clk 50.0 [get_ports {rst_n en chop}]
 
 # time the switch phases and the result
 # A fifth of the period is left to the switches' gate inverters and to the microcontroller's input logic.

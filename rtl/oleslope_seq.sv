@@ -70,10 +70,6 @@ module oleslope_seq (
     assign own_count = frame.under ? UNDER : $signed({1'b0, frame.count});
     assign own_high  = frame.phi_chop;
 
-    function automatic logic clamps(input logic signed [9:0] n);
-        return n == UNDER || n == OVER;
-    endfunction
-
     // code of this frame by the pair rule
     // N_low + (N_high - N_low) / 2 with the division truncated toward zero, so ties go
     // toward the frame with PHI_CHOP low. When one frame clamps, the other is moved by the
@@ -82,23 +78,27 @@ module oleslope_seq (
     logic               result_paired;
     logic               result_difference;
     logic signed [9:0]  low_count, high_count, pair_difference;
+    logic               low_clamps, high_clamps;
+
+    assign low_count       = own_high ? last_count : own_count;
+    assign high_count      = own_high ? own_count : last_count;
+    assign pair_difference = high_count - low_count;
+    assign low_clamps      = low_count == UNDER || low_count == OVER;
+    assign high_clamps     = high_count == UNDER || high_count == OVER;
 
     always_comb begin
-        low_count = own_high ? last_count : own_count;
-        high_count = own_high ? own_count : last_count;
-        pair_difference = high_count - low_count;
         result = own_count;
         result_paired = 1'b0;
         result_difference = 1'b0;
         if (chop_mode && have_last) begin
-            if (!clamps(low_count) && !clamps(high_count)) begin
+            if (!low_clamps && !high_clamps) begin
                 result = low_count + pair_difference / 2;
                 result_paired = 1'b1;
                 result_difference = 1'b1;
-            end else if (clamps(low_count) != clamps(high_count)) begin
+            end else if (low_clamps != high_clamps) begin
                 if (!have_difference)
-                    result = clamps(low_count) ? high_count : low_count;
-                else if (clamps(high_count))
+                    result = low_clamps ? high_count : low_count;
+                else if (high_clamps)
                     result = low_count + difference / 2;
                 else
                     result = high_count - (difference - difference / 2);
