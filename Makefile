@@ -6,7 +6,7 @@ CORNER  ?= tt
 export PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout layout-plot sim tests test range ripple-sweep crossings mismatch-split linearity flow datasheet clean
+.PHONY: all build layout layout-plot sim tests test range ripple-sweep ripple-rows comparator-mismatch crossings mismatch-split linearity flow datasheet clean
 
 all: build
 
@@ -48,6 +48,21 @@ ripple-sweep: build
 	    $(SIGNOFF) sim $(CONFIG) ripple --corner $$corner --samples 0 --at ripple_delay_ns=$(RIPPLE_DELAYS) \
 	        --out build/ripple-sweep/$$corner || exit 1; \
 	done
+
+# Run the ripple rows that CI has no time for, in chop mode (outside CI)
+# Edges ending 62.5 and 125 ns before PHI_CZ ends, on the clock-1 flip with PHI_CHOP high,
+# 5 ns before a strobe, and with VIN 0.4 LSB below mid-scale.
+ripple-rows: build
+	status=0; \
+	$(SIGNOFF) sim $(CONFIG) ripple --corner tt,ss_cold --samples 0 --at ripple_delay_ns=682.5,120,245,115 -j $(JOBS) \
+	    --out build/ripple-rows/edges || status=1; \
+	$(SIGNOFF) sim $(CONFIG) ripple --corner ss_cold --samples 0 --at ripple_delay_ns=125 --at vin_fs=0.4984375 \
+	    --out build/ripple-rows/offset || status=1; \
+	exit $$status
+
+# Run the comparator's zeroed offset over the 30 fixed-seed samples (outside CI)
+comparator-mismatch: build
+	$(SIGNOFF) sim $(CONFIG) comparator_zero --corner tt --samples 30 -j $(JOBS) --out build/comparator-mismatch
 
 # Run each block's shortest bench at the crossing corners, the OTA in both chopper states (outside CI)
 # Every command runs even after a row misses, and the target fails at the end if any did.

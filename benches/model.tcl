@@ -211,24 +211,39 @@ if {$parameters_only} {
     exit 0
 }
 
-# convert a list of VIN with the model, each for the given frames, in chop mode or not
-proc model_sweep {name inputs {chop 0} {frames 1} {offset_mv 0}} {
+# start converting a list of VIN with the model in the background, each VIN for the given
+# frames, in chop mode or not
+proc start_sweep {name inputs {chop 0} {frames 1} {offset_mv 0}} {
     global run vvp limit
     set handle [open [file join $run $name.vin] w]
     foreach vin $inputs { puts $handle [format %.9f $vin] }
     close $handle
-    if {[catch {exec timeout $limit vvp -n $vvp +model_params=[file join $run model.params] +vin_list=[file join $run $name.vin] \
-            +transfer=[file join $run $name.txt] +chop=$chop +frames_per_vin=$frames +chopped_offset_mv=$offset_mv \
-            > [file join $run $name.vvp.log] 2>@1}]} {
-        fail "model run $name stopped (see [file join $run $name.vvp.log])"
-    }
+    file delete [file join $run $name.sweep_status]
+    exec sh -c "cd '$run' && { timeout $limit vvp -n '$vvp' +model_params=model.params +vin_list=$name.vin \
+        +transfer=$name.txt +chop=$chop +frames_per_vin=$frames +chopped_offset_mv=$offset_mv > $name.vvp.log 2>&1; \
+        echo \$? > $name.sweep_status; }" &
+}
+
+# wait for a model sweep and return its lines, one a frame
+proc finish_sweep {name expected} {
+    global run
+    set status [file join $run $name.sweep_status]
+    while {![file exists $status] || [file size $status] == 0} { after 1000 }
+    set handle [open $status]
+    set code [string trim [read $handle]]
+    close $handle
+    if {$code ne "0"} { fail "model run $name stopped (see [file join $run $name.vvp.log])" }
     set handle [open [file join $run $name.txt]]
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
-    if {[llength $lines] != [llength $inputs]*$frames} {
-        fail "model run $name converted [llength $lines] frames of [expr {[llength $inputs]*$frames}]"
-    }
+    if {[llength $lines] != $expected} { fail "model run $name converted [llength $lines] frames of $expected" }
     return $lines
+}
+
+# convert a list of VIN with the model and wait for it
+proc model_sweep {name inputs {chop 0} {frames 1} {offset_mv 0}} {
+    start_sweep $name $inputs $chop $frames $offset_mv
+    return [finish_sweep $name [expr {[llength $inputs]*$frames}]]
 }
 
 # sweep every code from half an LSB below zero to half an LSB above 255
@@ -238,19 +253,24 @@ set count [expr {256*$steps_per_code}]
 for {set k 0} {$k < $count} {incr k} {
     lappend inputs [expr {1.0 + (($k + 0.5)/$steps_per_code - 0.5)*$lsb}]
 }
-progress "model sweep of $count conversions"
-model_sweep transfer $inputs
+# Every code with chop low, and in chop mode with a stated offset of the pair and mirror,
+# each frame's code combining it with the frame before, whose VIN lies one step lower.
+# The three sweeps run side by side.
+progress "model sweeps of $count conversions, chop low and in chop mode at 0.65 and 1.5 mV chopped offset"
+start_sweep transfer $inputs
+set chop_tags {}
+foreach offset_mv {0.65 1.5} {
+    set tag chop_[string map {. p} $offset_mv]
+    lappend chop_tags $tag $offset_mv
+    start_sweep $tag $inputs 1 1 $offset_mv
+}
+finish_sweep transfer $count
 if {[catch {exec tclsh [file join $benches linearity.tcl] [file join $run transfer.txt] [file join $run linearity.txt] 2>@1} linearity_figures]} {
     fail "linearity: $linearity_figures"
 }
-
-# sweep every code in chop mode with a stated offset of the pair and mirror, each frame's code
-# combining it with the frame before, whose VIN lies one step lower
 set chop_figures {}
-foreach offset_mv {0.65 1.5} {
-    set tag chop_[string map {. p} $offset_mv]
-    progress "model sweep of $count conversions in chop mode, $offset_mv mV chopped offset"
-    model_sweep $tag $inputs 1 1 $offset_mv
+foreach {tag offset_mv} $chop_tags {
+    finish_sweep $tag $count
     if {[catch {exec tclsh [file join $benches linearity.tcl] [file join $run $tag.txt] [file join $run ${tag}_linearity.txt] 2>@1} text]} {
         fail "linearity in chop mode at $offset_mv mV: $text"
     }

@@ -193,7 +193,7 @@ The plan first stored the OTA's offset on a 5 pF capacitor in series with its in
      - With the OTA's offset sampled on a series capacitor, a 50 mV ripple edge 125 ns before the sample opens leaves 2.3 to 6.1 mV on the summing node for the whole frame, 1.8 to 4.6 LSB.
      - critical
      - The OTA is chopped, which samples nothing. The comparator zeroes while S_rst1 and S_rst2 short C_int, so its two inputs are one node whatever the supply does, and PHI_CZ ends one clock before S_rst opens.
-     - ``supply_ripple`` and its project rows on the new circuit, and ``supply_ripple_zeroing`` with a ripple edge ending 62.5, 125 and 250 ns before PHI_CZ ends, at tt and ss_cold. The chopper that flipped inside the slopes failed the 250 ns case (E1 below), and chop mode repairs it.
+     - ``supply_ripple`` and its project rows on the new circuit, and ``supply_ripple_zeroing`` with a ripple edge ending 250 ns before PHI_CZ ends, at tt and ss_cold, in CI. The edges ending 62.5 and 125 ns before it run in ``make ripple-rows`` for CI's time, with their figures in the README. The chopper that flipped inside the slopes failed the 250 ns case (E1 below), and chop mode repairs it.
    * - A2
      - The sampling switch's charge on 5 pF was three to six times the offset budget.
      - serious
@@ -233,7 +233,7 @@ The landed design, with the comparator zeroed in RESET and the OTA chopped every
      - With a falling ripple edge ending on each chopper flip inside the slopes, the mid-scale code moved by +6 LSB at tt and +4 LSB at ss_cold, and with flips 120 ns after an edge by -2 LSB at ss_cold. Each flip hands the pair's gates, about 0.6 pF, between INN and VCM while the loop is still pulling INN back.
      - serious
      - Chop mode. PHI_CHOP toggles only at the start of clock 1, one clock after S_rst closes, and holds through both slopes, so its charge goes into a shorted C_int. Consecutive frames convert in opposite chopper states and each code combines two of them.
-     - The ripple bench runs chop mode over six frames and judges the own count of each of its four rippled frames, two in each chopper state, against the clean frame in the same state, and the codes of the three rippled pairs: ``supply_ripple`` and its project rows, ``supply_ripple_zeroing`` and ``supply_ripple_chop_flip`` with ripple edges ending on the clock-1 flip in both states, at tt and ss_cold.
+     - The ripple bench runs chop mode over six frames and judges the own count of each of its four rippled frames, two in each chopper state, against the clean frame in the same state, and the codes of the three rippled pairs: ``supply_ripple`` at every 62.5 ns of the ripple's period at each corner, and ``supply_ripple_chop_flip`` with a rising and a falling edge ending on the clock-1 flip in the frames with PHI_CHOP low, at tt and ss_cold. The same edges in the frames with PHI_CHOP high run in ``make ripple-rows``.
    * - E2
      - A current of 1 pA out of one node of the first storage pair moves the stored zero by 0.029 mV over 517 us at ff_hot, while the kit gives both nodes the same leakage, so ``comparator_zero_drift`` cannot see a difference between them.
      - serious at 10 bits

@@ -25,28 +25,28 @@ Both offsets are cancelled without a storage capacitor on the summing node. The 
 
 ## Results
 
-Every figure below comes from `make test`, which runs `signoff run` on signoff/oleslope.toml and on signoff/oleslope_core.toml, as CI does on every landing. The core (reference and OTA with its choppers) is drawn, and every row that simulates it runs its extraction from Magic, with capacitance only. The comparator, switches and RC are simulated from their schematics, with junction areas and estimated wire loads. The real-number model takes its parameters from block runs at the same corner, and the sequencer is checked in Icarus and taken through OpenROAD. The Source column says which. The last run, CI's run of commit bcd8516 on a clean clone, ended `SIGNOFF OPEN` on signoff/oleslope.toml, with every locked row met, all five planted faults caught and four project rows missed, each of which stands in `signoff/pending` (below), and `SIGNOFF PASS` on signoff/oleslope_core.toml. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its worst figure, corner and source, generated from that run.
+Every figure below comes from `make test`, which runs `signoff run` on signoff/oleslope.toml and on signoff/oleslope_core.toml, as CI does on every landing. The core (reference and OTA with its choppers) is drawn, and every row that simulates it runs its extraction from Magic, with capacitance only. The comparator, switches and RC are simulated from their schematics, with junction areas and estimated wire loads. The real-number model takes its parameters from block runs at the same corner, and the sequencer is checked in Icarus and taken through OpenROAD. The Source column says which. The figures are from RUNNAME. The whole-converter benches run in chop mode. A locked conversion row reads the first frame's own code, whose chopper state is PHI_CHOP high, and the chop-mode rows read the code that combines it with the second frame. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its worst figure, corner and source, generated from DATASHEETRUN.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | conversion_typical | within 1 LSB | 0 LSB at 0.25, 0.5 and 0.75 of full scale | tt | extracted core, schematic blocks |
-| conversion_corners | within 2 LSB | 0 to +1 LSB at the nine points (+1 at ss_cold at 0.75 of full scale) | tt, ss_cold, ff_hot | same |
-| conversion_mismatch | within 5 LSB | 0 LSB in all 30 fixed-seed samples | tt, 0.25 of full scale | same |
-| supply_ripple | within 1 LSB | -1 to 0 LSB at 0, 62.5, 125 and 187.5 ns (-1 at ss_cold at 62.5 and 187.5 ns) | tt, ss_cold, ff_hot | same |
+| conversion_corners | within 2 LSB | 0 to +1 LSB at the nine points (+1 at ss_cold at all three) | tt, ss_cold, ff_hot | same |
+| conversion_mismatch | within 5 LSB | -2 to +3 LSB over the 30 fixed-seed samples | tt, 0.25 of full scale | same |
+| supply_ripple | within 1 LSB | 0 LSB at tt and ff_hot, 0 to +1 LSB at ss_cold (+1 in one rippled frame's own count at 62.5 ns), over four rippled frames and three rippled pairs a delay | tt, ss_cold, ff_hot | same |
 | reference_line | at most 3% | 0.95% to 1.34% (worst at ss_cold, -40 C) | each corner at -40, 27 and 125 C | extracted core |
 | startup | at least 1 uA | 2.84 to 5.71 uA | ramps of 1 us, 100 us and 10 ms, each corner | extracted core |
 | startup_release | at most 1% | below 2e-9 % | same | extracted core |
 | ota_gain | at least 60 dB | 70.4 to 77.5 dB over OUT of 0.35 to 1.1 V (worst at ff_hot, 0.35 V) | each corner | extracted core, schematic comparator load |
 | ota_phase_margin | at least 55 deg | 58.5 to 63.1 deg, integrate and reset loops (worst at ff_hot) | each corner | extracted core, schematic loads |
 | supply_current | at most 200 uA | 88.0 uA | tt, mid-scale | extracted core, schematic blocks |
-| inl | at most 1 LSB | 0 to 0.06 LSB over every code, 16 VIN steps a code, so the sweep resolves 1/16 LSB | each corner | model |
+| inl | at most 1 LSB | 0 to 0.061 LSB over every code, 16 VIN steps a code, so the sweep resolves 1/16 LSB | each corner | model |
 | inl_stretch | at most 0.5 LSB | same | each corner | model |
 | model_agreement | within 1 LSB | 0 LSB at tt and ff_hot (both 128), -1 LSB at ss_cold (model 128, transistors 129) | each corner | model against extracted core, schematic blocks |
-| logic_bench | 0 failures | 0 over 54 frames (codes, 0 and 255, both flags, `en` and `rst_n` mid-frame, the three new phases on every clock) | tt | RTL in Icarus, with the model |
+| logic_bench | 0 failures | 0 over 97 frames, run once with the model as the blocks give it and once with a chopped offset of 1.5 mV | tt | RTL in Icarus, with the model |
 | logic_reset | 0 unknown outputs | 0 | tt | RTL in Icarus |
 | flow_routing | 0 violations | 0 | slow and fast Liberty | routed sequencer (OpenROAD) |
-| flow_setup | at least 0 ns | 63.43 ns | slow and fast, 5% derate | same |
-| flow_hold | at least 0 ns | 0.28 ns | slow and fast, 5% derate | same |
+| flow_setup | at least 0 ns | 63.73 ns | slow and fast, 5% derate | same |
+| flow_hold | at least 0 ns | 0.29 ns | slow and fast, 5% derate | same |
 
 The core's own configuration judges the drawn core alone:
 
@@ -60,18 +60,17 @@ The project adds rows of its own from its design reviews:
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| supply_ripple_alignment | within 1 LSB | **-2 LSB at ss_cold with the ripple at 375 ns (open)**, -1 to +1 LSB elsewhere | each corner | extracted core, schematic blocks |
-| supply_ripple_offset | within 1 LSB | 0 LSB with VIN 0.4 LSB below mid-scale | ss_cold | same |
-| supply_ripple_edge_before_strobe | within 1 LSB | 0 LSB with each ripple edge ending 5 ns before a strobe | tt, ss_cold | same |
-| conversion_full_scale_hot | within 2 LSB | +0.12 LSB at 0.98 of full scale | ff_hot | same |
-| conversion_mismatch_cancelled | within 1 LSB | 0 LSB in all 30 fixed-seed samples | tt, 0.25 of full scale | same |
-| supply_ripple_zeroing | within 1 LSB | 0 LSB with an edge ending 62.5 and 125 ns before PHI_CZ ends, **+6 LSB at tt and +4 at ss_cold at 250 ns (open)** | tt, ss_cold | same |
-| supply_ripple_chop_flip | within 1 LSB | 0 LSB with a rising edge starting on each flip, **+6 LSB at tt and +4 at ss_cold with a falling edge ending on each flip (open)** | tt, ss_cold | same |
+| supply_ripple_alignment | within 1 LSB | the locked row's 125 ns runs, whose later rippled frames meet the ripple at 875, 625 and 375 ns: 0 LSB | each corner | extracted core, schematic blocks |
+| supply_ripple_zeroing | within 1 LSB | 0 LSB at tt and ss_cold with a rising edge ending 250 ns before PHI_CZ ends in the first rippled frame (495 ns, the run of supply_ripple_chop_flip) | tt, ss_cold | same |
+| supply_ripple_chop_flip | within 1 LSB | 0 LSB at tt and ss_cold with the ripple at 495 ns, whose frames with PHI_CHOP low meet a rising and a falling edge ending on the clock-1 flip | tt, ss_cold | same |
+| conversion_chopped | within 1 LSB | 0 LSB at 0.25, 0.5 and 0.75 of full scale | each corner | same |
+| conversion_mismatch_cancelled | within 1 LSB | 0 or +1 LSB in all 30 fixed-seed samples (+1 in 6, mean +0.2) | tt, 0.25 of full scale | same |
+| conversion_full_scale_hot | within 2 LSB | +0.12 LSB at 0.98 of full scale, first frame and pair | ff_hot | same |
+| chopper_flip_residue | within 0.02 mV | -0.00002 to +0.00001 mV between the two chopper states | each corner | whole analog part, extracted core |
 | ota_zero_left_half_plane | gm2 Rz Cc over the whole Miller capacitance at least 1 | 1.65 to 2.47, both chopper states | each corner | extracted core |
 | ota_zero_beyond_gbw | 2.2 Rz Cc times the unity-gain frequency at most 1 | 0.66 to 0.72, both chopper states | each corner | extracted core |
 | ota_gain_chopped | at least 60 dB | 70.4 to 77.5 dB with PHI_CHOP high | each corner | extracted core, schematic comparator load |
 | ota_phase_margin_chopped | at least 55 deg | 58.5 to 63.1 deg with PHI_CHOP high | each corner | extracted core, schematic loads |
-| chopper_charge | within 0.02 fC | **+0.028 fC at tt, +0.240 fC at ss_cold, -0.264 fC at ff_hot a pair of flips (open)** | each corner | extracted core in the closed integrator loop |
 | leakage_inn | within 10 pA | +0.48 pA into INN in both chopper states | ff_hot | extracted core, schematic S_rst1 and comparator |
 | switch_ron_difference | at most 2 kOhm | 0.32 to 0.88 kOhm | each corner | schematic |
 | switch_ron_reset | at most 10 kOhm | 0.48 to 5.10 kOhm | each corner | schematic |
@@ -79,14 +78,21 @@ The project adds rows of its own from its design reviews:
 | switch_leakage_inn | at most 50 pA | 0.20 to 8.59 pA | each corner | schematic |
 | switch_leakage_x | at most 50 pA | 0.20 to 15.2 pA | each corner | schematic |
 | comparator_offset | within 0.2 mV | -0.012 to +0.004 mV after zeroing (the search's step is 3.9 uV) | each corner | schematic, bias from the extracted core |
-| comparator_zeroed_offset_mismatch | within 0.2 mV | -0.029 to +0.021 mV over the 30 fixed-seed samples | tt | same |
-| comparator_zero_drift | within 0.05 mV | -0.031 and +0.031 mV over 517 us with the preamplifier held at -300 and +300 mV | ff_hot | same |
+| comparator_zero_drift | within 0.05 mV | -0.044 to +0.044 mV over 517 us, preamplifier held at -300 and +300 mV, with a tenth of a node's leakage more on the P or the N node of each storage pair | ff_hot | same |
 | comparator_step_error | at most 0.5 mV | at most 0.016 mV | each corner | same |
-| comparator_kickback | at most 2 fC | at most 0.092 fC | each corner | same |
+| comparator_kickback | at most 2 fC | at most 0.093 fC | each corner | same |
 | comparator_delay | at most 60 ns | 0.66 to 1.44 ns at 0.5 mV of overdrive | each corner | same |
 | model_agreement_above_mid | 0 LSB | 0 LSB, both 129 at tt and ss_cold and both 128 at ff_hot, with VIN 0.4 LSB above mid-scale | each corner | model against extracted core, schematic blocks |
+| model_agreement_pair | within 1 LSB | 0 LSB, both 128, the chop-mode code of two frames at mid-scale | each corner | same |
+| model_agreement_pair_above_mid | 0 LSB | 0 LSB, both 129 at tt and ss_cold and 128 at ff_hot | each corner | same |
+| model_chop_missing_codes, model_chop_missing_codes_high_offset | no missing code | none, with a chopped offset of 0.65 and of 1.5 mV | each corner | model |
+| model_chop_inl, model_chop_inl_high_offset | at most 1 LSB | 0.15 to 0.18 LSB at 0.65 mV, 0.61 to 0.71 LSB at 1.5 mV | each corner | model |
 
-The ripple bench also prints the ripple's own share of OUT less INN at the first strobe after a ripple edge next to the crossing. With the choppers it lies between -0.89 and +0.39 mV at every phase of the rows, except where a falling edge ends on each chopper flip, where it reaches -6.7 mV.
+With a chopped offset of 0.65 mV every chop-mode code of the model lies between 0.87 and 1.13 LSB wide, which is the sweep's resolution of 1/16 LSB at each of its two transitions. At 1.5 mV the same holds above code 1, and code 1 is up to 1.50 LSB wide, because the sweep rises from below zero after a restart, so the frame that is under range has no difference to borrow yet and the other frame's own count stands (the rule of the Chop mode section). The end-point INL takes code 1's transition as its end, which is most of the 0.6 to 0.7 LSB.
+
+The ripple bench also prints the ripple's own share of OUT less INN at the strobe nearest the crossing in each rippled frame, less the same strobe in the clean frame in the same chopper state. Over the CI rows it lies between -0.22 and +0.90 mV, the largest where the ripple meets the strobe 57.5 ns after a rising edge in the third rippled frame at ss_cold (the locked row's 62.5 ns run), which moves that frame's own count by +1 LSB while the pairs hold. With the chopper flipping inside the slopes it reached -6.7 mV where a falling edge ended on each flip.
+
+Moved out of CI for CI's time, with their figures from RUNNAME: comparator_zeroed_offset_mismatch (`make comparator-mismatch`) read -0.029 to +0.021 mV after zeroing over the 30 fixed-seed samples at tt, within its 0.2 mV. The ripple bench's remaining cases (`make ripple-rows`) read 0 LSB in every rippled frame and pair at tt and ss_cold with edges ending 62.5 and 125 ns before PHI_CZ ends (682.5 and 120 ns), a rising edge ending on the clock-1 flip with PHI_CHOP high (245 ns) and each edge ending 5 ns before a strobe (115 ns), and +1 LSB in one rippled frame's own count at ss_cold with VIN 0.4 LSB below mid-scale (125 ns, a share of 1.02 mV at that strobe), within the 1 LSB of the rows they came from.
 
 ### Open items
 
@@ -129,7 +135,7 @@ The model bench (`model`) takes every parameter from block runs at the corner of
 | Comparator zero drift | -71 uV/ms | -104 uV/ms | -60 uV/ms | comparator drift deck, 517 us with the preamplifier held at -300 mV |
 | Comparator delay at that threshold | 1.08 ns | 1.63 ns | 0.89 ns | same as the threshold |
 
-The sequencer's own bench (`logic`, tests/logic/) converts about 100 frames around the same model at tt, first with `chop` low (codes across the range, 0 and 255, both out-of-range inputs, `en` dropped and raised and `rst_n` asserted in the middle of a frame) and then in chop mode: a first frame on its own, pairs with ties both ways and differences of +3 and -3, one frame over or under range with and without a difference seen since the restart, both frames out of range, results clamped at both ends, VIN held near either end, `en` and `rst_n` in the middle of a chop-mode frame, and `chop` dropped and raised. It checks every code, flag, `paired`, `valid` pulse and switch phase, PHI_CZ, PHI_STB and PHI_CHOP on every clock, against the count that the model's parameters predict from the charge balance in the frame's chopper state, combined by a pair rule written in the bench, with each input at the centre of its count. The bench runs twice, as the blocks give the model and with a chopped offset of 1.5 mV, where VIN held near either end clamps one chopper state only. The reset test holds `rst_n` low for four clocks, releases it, and counts the output bits that are X or Z at every clock edge from then on, over eleven frames in chop mode and out of it, with a second reset in the middle of one and CMP driven by the test to reach both flags and every code bit, on all 19 outputs. Both run in Icarus 13. Three planted faults reach the logic bench: seq_last_deint_tick ends DEINTEGRATE one strobe early, seq_zero_after_reset ends the comparator's zeroing at clock 20, after S_rst opens, so the stored zero holds part of the ramp, and seq_pair_shift_floor takes the pair's half difference by an arithmetic shift, which rounds an odd negative difference toward minus infinity.
+The sequencer's own bench (`logic`, tests/logic/) converts 97 frames around the same model at tt, first with `chop` low (codes across the range, 0 and 255, both out-of-range inputs, `en` dropped and raised and `rst_n` asserted in the middle of a frame) and then in chop mode: a first frame on its own, pairs with ties both ways and differences of +3 and -3, one frame over or under range with and without a difference seen since the restart, both frames out of range, results clamped at both ends, VIN held near either end, `en` and `rst_n` in the middle of a chop-mode frame, and `chop` dropped and raised. It checks every code, flag, `paired`, `valid` pulse and switch phase, PHI_CZ, PHI_STB and PHI_CHOP on every clock, against the count that the model's parameters predict from the charge balance in the frame's chopper state, combined by a pair rule written in the bench, with each input at the centre of its count. The bench runs twice, as the blocks give the model and with a chopped offset of 1.5 mV, where VIN held near either end clamps one chopper state only. The reset test holds `rst_n` low for four clocks, releases it, and counts the output bits that are X or Z at every clock edge from then on, over eleven frames in chop mode and out of it, with a second reset in the middle of one and CMP driven by the test to reach both flags and every code bit, on all 19 outputs. Both run in Icarus 13. Three planted faults reach the logic bench: seq_last_deint_tick ends DEINTEGRATE one strobe early, seq_zero_after_reset ends the comparator's zeroing at clock 20, after S_rst opens, so the stored zero holds part of the ramp, and seq_pair_shift_floor takes the pair's half difference by an arithmetic shift, which rounds an odd negative difference toward minus infinity.
 
 The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd by flow/config.mk and flow/oleslope_seq.sdc (`flow` bench, or `make flow` into build/flow). The SDC sets the 4 MHz clock and a 5% derate, takes `cmp` 125 to 185 ns after the rising edge (the comparator's latch changes after the falling edge, within its 60 ns decision budget), and constrains every output. The flow repairs and times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together, and a hook at its end writes each corner's worst slack, which the bench reads beside the detailed router's violation report. The routed block holds 221 cells on about 71 um by 71 um.
 
@@ -137,7 +143,7 @@ The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd by flow/co
 
 Runs outside CI are recorded here with the command that made them.
 
-`make range` converts one frame out of range, then one at mid-scale, with the extracted core. Its last run was made on the first release, before the choppers and the zeroing, and has not been repeated:
+`make range` converts one frame out of range, then one at mid-scale, with the extracted core, in chop mode. The mid-scale frame then pairs with a frame that clamps, so its code is its own count (the first pair with neither frame out of range comes one frame later). Its last run was made on the first release, before the choppers and the zeroing, and has not been repeated in chop mode:
 
 | First frame | Corner | First code | Next code |
 |---|---|---|---|
@@ -145,7 +151,7 @@ Runs outside CI are recorded here with the command that made them.
 | VIN 0.6 V above VCM | tt | 255 with `ovf` | 128 |
 | VIN = 0 V | ss_cold | 0 with `udf` | 128 |
 
-`make ripple-sweep` runs the ripple bench at every 62.5 ns of the 1 us ripple period, at tt, ss_cold and ff_hot, at mid-scale and with VIN 0.4 LSB below it. Its last run was made before the core was drawn, on the core's schematic with its estimated wire loads: all 96 runs read a code shift of 0 LSB, and the ripple's own share of OUT less INN at the strobe lay between -0.14 and +0.10 mV. It has not been run on the extracted core.
+`make ripple-sweep` runs the ripple bench at 0, 62.5, 125 and 187.5 ns at tt, ss_cold and ff_hot, at mid-scale and with VIN 0.4 LSB below it. Each run's four rippled frames meet the ripple at its delay and 750, 500 and 250 ns later, so the sweep covers every 62.5 ns of the 1 us period. At mid-scale these are the runs of the locked supply_ripple row. It has not been run in chop mode with VIN 0.4 LSB below mid-scale.
 
 `make linearity` runs the model bench at tt, ss_cold and ff_hot with 32 VIN steps a code, so each code transition is found to 1/32 LSB, and copies each corner's transfer and per-code table to build/linearity/CORNER/. Its run on commit bcd8516 gave, with an end-point fit over every code:
 
@@ -245,9 +251,17 @@ The sequencer drives the analog part through these internal phases, all 0 V or V
 
 ## Simulation cost
 
-One mid-scale conversion frame at tt cost 65 s of one core with the extracted core of the first release, within the plan's 90 s (the conversion bench's deck, rerun alone with `.option acct` under `/usr/bin/time`). That measurement was not repeated on the chopped core and the zeroed comparator. Three quarters of it (48 s of 66 s of analysis) went to evaluating the transistor models. The frame took 48,500 accepted time points, 91 a clock, with 11,300 more rejected and 3.6 Newton iterations each, because every clock edge moves the switches' gate inverters and every falling edge regenerates the comparator's latch. The integrator's slow ramps cost little. The benches run with a 10 ns maximum step and ngspice's default tolerances, which move no code boundary by 0.05 LSB (see the design note on the conversion time step).
+Chop mode needs two frames for every conversion code, and the ripple bench needs a clean frame in each chopper state before the frames it judges, so CI's time is set by the cost of a frame of the whole converter. In CI's run below a two-frame conversion took 296 to 500 s of one core and a six-frame ripple run 910 to 1,560 s, about 150 to 250 s a frame with eight runs sharing eight cores, against 65 s for the first release's frame run alone. Where that time goes is in the design note on the cost of a frame in chop mode. The benches run with a 10 ns maximum step, ngspice's default tolerances and xtrtol 7, which move no code boundary by 0.05 LSB (the design note on the conversion time step).
 
-On a clean clone of commit bcd8516 with an empty HOME, `.ci/run` took 2145 s of wall time on 8 cores, over the plan's 30 minutes, and this stands in `signoff/pending`. The spec check of signoff/oleslope.toml took 1652 s and its five planted faults 473 s. The ripple bench's 30 runs of two frames each (12 for the locked row, 9 for the alignment row, 6 for the rows on the zeroing and the chopper's flips and 3 more) and the 30 mismatch conversions carry most of the spec check, and the two logic faults and the model fault each rerun a bench of several minutes. signoff/oleslope_core.toml took seconds.
+The table gives each bench's runs in RUNNAME, a clean clone with an empty HOME, which still held the rows that are now make targets, and the core-seconds of its runs (the sum of their wall times, each run on one core).
+
+| Bench | Runs | Frames a run | Core-s | In CI now |
+|---|---|---|---|---|
+RUNTABLE
+
+RUNTIMES
+
+`make ripple-rows` and `make comparator-mismatch` run the rows that were moved out, and `signoff/pending` keeps ci-wall-time open with these figures.
 
 ## Tools
 
