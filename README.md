@@ -25,7 +25,7 @@ Both offsets are cancelled without a storage capacitor on the summing node. The 
 
 ## Results
 
-Every figure below comes from `make test`, which runs `signoff run` on signoff/oleslope.toml and on signoff/oleslope_core.toml, as CI does on every landing. The core (reference and OTA with its choppers) is drawn, and every row that simulates it runs its extraction from Magic, with capacitance only. The comparator, switches and RC are simulated from their schematics, with junction areas and estimated wire loads. The real-number model takes its parameters from block runs at the same corner, and the sequencer is checked in Icarus and taken through OpenROAD. The Source column says which. The figures are from RUNNAME. The whole-converter benches run in chop mode. A locked conversion row reads the first frame's own code, whose chopper state is PHI_CHOP high, and the chop-mode rows read the code that combines it with the second frame. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its worst figure, corner and source, generated from DATASHEETRUN.
+Every figure below comes from `make test`, which runs `signoff run` on signoff/oleslope.toml and on signoff/oleslope_core.toml, as CI does on every landing. The core (reference and OTA with its choppers) is drawn, and every row that simulates it runs its extraction from Magic, with capacitance only. The comparator, switches and RC are simulated from their schematics, with junction areas and estimated wire loads. The real-number model takes its parameters from block runs at the same corner, and the sequencer is checked in Icarus and taken through OpenROAD. The Source column says which. The figures are from CI's run of commit db2ab04 on a clean clone with an empty HOME, which ended `SIGNOFF PASS` on both configurations with every row met and all six planted faults caught. The whole-converter benches run in chop mode. A locked conversion row reads the first frame's own code, whose chopper state is PHI_CHOP high, and the chop-mode rows read the code that combines it with the second frame. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its worst figure, corner and source, generated from that run.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -92,11 +92,11 @@ With a chopped offset of 0.65 mV every chop-mode code of the model lies between 
 
 The ripple bench also prints the ripple's own share of OUT less INN at the strobe nearest the crossing in each rippled frame, less the same strobe in the clean frame in the same chopper state. Over the CI rows it lies between -0.22 and +0.90 mV, the largest where the ripple meets the strobe 57.5 ns after a rising edge in the third rippled frame at ss_cold (the locked row's 62.5 ns run), which moves that frame's own count by +1 LSB while the pairs hold. With the chopper flipping inside the slopes it reached -6.7 mV where a falling edge ended on each flip.
 
-Moved out of CI for CI's time, with their figures from RUNNAME: comparator_zeroed_offset_mismatch (`make comparator-mismatch`) read -0.029 to +0.021 mV after zeroing over the 30 fixed-seed samples at tt, within its 0.2 mV. The ripple bench's remaining cases (`make ripple-rows`) read 0 LSB in every rippled frame and pair at tt and ss_cold with edges ending 62.5 and 125 ns before PHI_CZ ends (682.5 and 120 ns), a rising edge ending on the clock-1 flip with PHI_CHOP high (245 ns) and each edge ending 5 ns before a strobe (115 ns), and +1 LSB in one rippled frame's own count at ss_cold with VIN 0.4 LSB below mid-scale (125 ns, a share of 1.02 mV at that strobe), within the 1 LSB of the rows they came from.
+Moved out of CI for CI's time, with their figures from the same run: comparator_zeroed_offset_mismatch (`make comparator-mismatch`) read -0.029 to +0.021 mV after zeroing over the 30 fixed-seed samples at tt, within its 0.2 mV. The ripple bench's remaining cases (`make ripple-rows`) read 0 LSB in every rippled frame and pair at tt and ss_cold with edges ending 62.5 and 125 ns before PHI_CZ ends (682.5 and 120 ns), a rising edge ending on the clock-1 flip with PHI_CHOP high (245 ns) and each edge ending 5 ns before a strobe (115 ns), and +1 LSB in one rippled frame's own count at ss_cold with VIN 0.4 LSB below mid-scale (125 ns, a share of 1.02 mV at that strobe), within the 1 LSB of the rows they came from.
 
 ### Open items
 
-`signoff/pending` lists what is not met or not built. The chopper's switches still have the sizes that were chosen for flips inside the slopes, so the OTA's phase margin at two crossing corners (50.3 deg at ss_hot, 54.7 deg at ff_low_hot) stays below the 55 deg that its row holds at the CI corners, and the chopper's halves are not yet drawn symmetric in D1 and D2. The comparator's drift row does not yet take a leakage difference between the two nodes of a storage pair. The 10-bit mode and power-down are not built. CI takes longer than the plan's 30 minutes on 8 cores (see Simulation cost).
+`signoff/pending` lists what is not met or not built. The chopper's switches still have the sizes that were chosen for flips inside the slopes, so the OTA's phase margin at two crossing corners (50.3 deg at ss_hot, 54.7 deg at ff_low_hot) stays below the 55 deg that its row holds at the CI corners, and the chopper's halves are not yet drawn symmetric in D1 and D2. CI takes longer than the plan's 30 minutes on 8 cores, and some project rows run as make targets for that reason (see Simulation cost). The crossings, the offset split, the range run and the linearity sweep have not been rerun in chop mode. The 10-bit mode and power-down are not built.
 
 ## Core layout
 
@@ -120,7 +120,7 @@ The schematic lists every drawn finger as its own device, because the PDK's mode
 
 model/oleslope_analog_model.sv models the analog part between the sequencer's switch phases and CMP, and model/oleslope_model.sv joins it to rtl/oleslope_seq.sv, so the model and the transistors run one sequencer. Between clock edges the voltage on C_int moves by the current through R_int and the closed input switch, (VIN - INN) / (R_int + Ron(S_in, VIN)) in INTEGRATE and (VREFN - INN) / (R_int + Ron(S_ref)) in DEINTEGRATE, plus the leakage into INN with its sign (current into INN counts positive, taken for each chopper state). INN follows OUT through the OTA's static transfer, one table for each chopper state, so the OTA's offset changes with PHI_CHOP as the chopped OTA's does, and its finite gain over OUT acts on the current. OUT stays at the table's end where the OTA runs out of swing. RESET discharges C_int through S_rst1 and S_rst2 and leaves its measured step as it ends, one step for each chopper state. R_int's current follows each switch change late by its own delay. The comparator stores OUT less INN as PHI_CZ falls, so a zeroing that ends after S_rst opens keeps part of the ramp. It strobes only while PHI_STB is high, compares OUT with INN on the falling edge against its threshold after zeroing, which drifts from the end of zeroing at the measured rate, and answers after its delay. A stated offset of the pair and mirror can be added with `+chopped_offset_mv=`, with its sign set by PHI_CHOP, to run the pair rule against a die's offset.
 
-The model bench (`model`) takes every parameter from block runs at the corner of the row, with the cells that signoff gives it, and then runs the model over every code with `chop` low, over every code in chop mode with a chopped offset of 0.65 and of 1.5 mV, and two transistor conversions of two frames each in chop mode. The chop-mode sweeps change VIN every frame, so each code combines a frame with the frame before it at an input 1/16 LSB lower, as a slow ramp does on silicon. The agreement rows compare the first frame's own code and the pair's code at mid-scale and 0.4 LSB above it. They cover the two points only, where the converter's offset decides the code, and not the ends of the range or a stated offset. R_int is scaled by the body coefficients of res_xhigh_po (tc1 = -1.47e-3 - 5e-7 rs per kelvin, tc2 = 2.7e-6, tnom 25 C), which ngspice drops. Its parameters in CI's run of commit bcd8516 were:
+The model bench (`model`) takes every parameter from block runs at the corner of the row, with the cells that signoff gives it, and then runs the model over every code with `chop` low, over every code in chop mode with a chopped offset of 0.65 and of 1.5 mV, and two transistor conversions of two frames each in chop mode. The chop-mode sweeps change VIN every frame, so each code combines a frame with the frame before it at an input 1/16 LSB lower, as a slow ramp does on silicon. The agreement rows compare the first frame's own code and the pair's code at mid-scale and 0.4 LSB above it. They cover the two points only, where the converter's offset decides the code, and not the ends of the range or a stated offset. R_int is scaled by the body coefficients of res_xhigh_po (tc1 = -1.47e-3 - 5e-7 rs per kelvin, tc2 = 2.7e-6, tnom 25 C), which ngspice drops. Its parameters in CI's run of commit db2ab04 were:
 
 | Parameter | tt | ss_cold | ff_hot | Block run |
 |---|---|---|---|---|
@@ -130,7 +130,7 @@ The model bench (`model`) takes every parameter from block runs at the corner of
 | Least OTA gain over OUT of 0.35 to 1.1 V | 75.1 dB | 74.9 dB | 70.6 dB | core in a follower loop, OUT swept from 0.02 to 1.78 V, comparator load, each chopper state |
 | OTA offset (INN less INP) where RESET leaves OUT, PHI_CHOP low and high | +0.003 and +0.003 mV | -0.163 and -0.163 mV | +0.237 and +0.236 mV | same; with nominal devices the offset comes from the second stage, which is not chopped |
 | Leakage into INN, signed, both chopper states | +2.20 pA | +0.58 pA | +0.48 pA | open S_rst1 with M at VCM, the core with its input chopper, the comparator's INN gate |
-| Voltage left on C_int as RESET ends | 0.075 mV | 0.026 mV | 0.146 mV | whole analog part, VIN on VCM, two clocks after RESET |
+| Voltage left on C_int as RESET ends, PHI_CHOP low and flipped high on clock 1 | 0.075 mV in both | 0.026 mV in both | 0.146 mV in both | whole analog part, VIN on VCM, two clocks after RESET |
 | Comparator threshold after zeroing, on the de-integration ramp | +0.137 mV | +0.093 mV | +0.228 mV | four clocks of zeroing with the inputs tied, then bisection on a ramp of the corner's slope, bias from the core |
 | Comparator zero drift | -71 uV/ms | -104 uV/ms | -60 uV/ms | comparator drift deck, 517 us with the preamplifier held at -300 mV |
 | Comparator delay at that threshold | 1.08 ns | 1.63 ns | 0.89 ns | same as the threshold |
@@ -153,7 +153,7 @@ Runs outside CI are recorded here with the command that made them.
 
 `make ripple-sweep` runs the ripple bench at 0, 62.5, 125 and 187.5 ns at tt, ss_cold and ff_hot, at mid-scale and with VIN 0.4 LSB below it. Each run's four rippled frames meet the ripple at its delay and 750, 500 and 250 ns later, so the sweep covers every 62.5 ns of the 1 us period. At mid-scale these are the runs of the locked supply_ripple row. It has not been run in chop mode with VIN 0.4 LSB below mid-scale.
 
-`make linearity` runs the model bench at tt, ss_cold and ff_hot with 32 VIN steps a code, so each code transition is found to 1/32 LSB, and copies each corner's transfer and per-code table to build/linearity/CORNER/. Its run on commit bcd8516 gave, with an end-point fit over every code:
+`make linearity` runs the model bench at tt, ss_cold and ff_hot with 32 VIN steps a code, so each code transition is found to 1/32 LSB, and copies each corner's transfer and per-code table to build/linearity/CORNER/. Its run on commit bcd8516, while the chopper still flipped inside the slopes, gave, with an end-point fit over every code (not rerun since):
 
 | Corner | INL | DNL | Missing codes |
 |---|---|---|---|
@@ -165,17 +165,17 @@ Every figure lies within 0.004 LSB of the sweep's resolution of 1/32 LSB (0.031 
 
 `make datasheet` writes doc/datasheet.rst and its plots from the last `make test` and from simulations of its own (sweeps/plots.toml), with matplotlib installed into build/venv from the package registry.
 
-`make crossings` runs each block's shortest bench and one mid-scale conversion at the crossings of the specification's ranges (ss and ff at the other temperature end, ff at low supply, tt with high and with low passives), and `make mismatch-split` measures the OTA's and the comparator's offsets over the 30 fixed-seed samples. Their figures and conclusions are in the design notes on crossing corners and on the offset split. At the crossings the OTA's phase margin falls to 50.3 deg at ss_hot and 54.7 deg at ff_low_hot with the choppers, below the 55 deg that its row holds at the CI corners, and this stands in `signoff/pending`. chopper_charge misses there as it does in CI, and every other row holds at every crossing.
+`make crossings` runs each block's shortest bench and one mid-scale conversion at the crossings of the specification's ranges (ss and ff at the other temperature end, ff at low supply, tt with high and with low passives), and `make mismatch-split` measures the OTA's and the comparator's offsets over the 30 fixed-seed samples. Their figures and conclusions are in the design notes on crossing corners and on the offset split. Both were last run with the chopper flipping inside the slopes, and neither has been rerun in chop mode. At the crossings the OTA's phase margin fell to 50.3 deg at ss_hot and 54.7 deg at ff_low_hot, below the 55 deg that its row holds at the CI corners, and this stands in `signoff/pending`.
 
 ### Offsets under mismatch
 
-`make mismatch-split` measures the OTA's and the comparator's offsets over the 30 fixed-seed samples at tt, and converts a second draw of 40 samples (`--seed 7`). The figures before cancellation come from the first release's run of the same target (the design note on the offset split).
+`make mismatch-split` measures the OTA's and the comparator's offsets over the 30 fixed-seed samples at tt, and converts a second draw of 40 samples (`--seed 7`). The figures before cancellation come from the first release's run of the same target (the design note on the offset split), and those after it from its run with the chopper flipping inside the slopes, except the row's 30 samples, which come from CI's run in chop mode.
 
 | Figure | Plan | Before cancellation | After | Source |
 |---|---|---|---|---|
 | OTA offset, sigma | 0.8 mV | 1.35 mV (1.45 mV over 300 samples) | 1.48 mV in one chopper state, 0.021 mV left after chopping | `make mismatch-split` |
 | Comparator offset, sigma | 1.5 mV | 1.53 mV | 0.012 mV after zeroing | `make mismatch-split` |
-| Code at 0.25 of full scale, the row's 30 samples | within 5 LSB (locked), within 1 LSB (project) | -3 to +5 LSB, sigma 2.04 LSB | 0 LSB in all 30, sigma 0 | conversion_mismatch and conversion_mismatch_cancelled in CI's run |
+| Code at 0.25 of full scale, the row's 30 samples | within 5 LSB (locked), within 1 LSB (project) | -3 to +5 LSB, sigma 2.04 LSB | first frame's own code -2 to +3 LSB, the pair's code 0 or +1 LSB | conversion_mismatch and conversion_mismatch_cancelled in CI's run of commit db2ab04 |
 | Code at 0.25 of full scale, a second draw | | -2 to +4 LSB over 60 samples (`--seed 2`), sigma 1.45 LSB | 0 LSB in all 40 (`--seed 7`), sigma 0 | `make mismatch-split` |
 
 ### Plan budgets not met yet
@@ -253,13 +253,22 @@ The sequencer drives the analog part through these internal phases, all 0 V or V
 
 Chop mode needs two frames for every conversion code, and the ripple bench needs a clean frame in each chopper state before the frames it judges, so CI's time is set by the cost of a frame of the whole converter. In CI's run below a two-frame conversion took 296 to 500 s of one core and a six-frame ripple run 910 to 1,560 s, about 150 to 250 s a frame with eight runs sharing eight cores, against 65 s for the first release's frame run alone. Where that time goes is in the design note on the cost of a frame in chop mode. The benches run with a 10 ns maximum step, ngspice's default tolerances and xtrtol 7, which move no code boundary by 0.05 LSB (the design note on the conversion time step).
 
-The table gives each bench's runs in RUNNAME, a clean clone with an empty HOME, which still held the rows that are now make targets, and the core-seconds of its runs (the sum of their wall times, each run on one core).
+The table gives each bench's runs in CI's run of commit db2ab04 on a clean clone with an empty HOME, which still held the rows that are now make targets, and the core-seconds of its runs (ngspice's analysis time of each run, or the wall time of a command bench's run).
 
 | Bench | Runs | Frames a run | Core-s | In CI now |
 |---|---|---|---|---|
-RUNTABLE
+| conversion | 40 | 2 | 16,038 | all |
+| ripple | 23 | 6 | 24,843 | 14 runs, 16,393 core-s; 9 runs (8,450 core-s) in `make ripple-rows` |
+| model | 3 | 2 two-frame transistor conversions each, with its block runs and sweeps | 3,523 | all |
+| comparator_zero | 30 | | 1,983 | none, in `make comparator-mismatch` |
+| comparator_drift | 4 | | 1,202 | all |
+| logic | 1 | | 769 | all |
+| comparator | 3 | | 580 | all |
+| flow | 1 | | 424 | all |
+| ota, rz, reference, startup, switch, leakage | 35 | | 240 | all |
+| Sum | 140 | | 49,603 | 39,170 in CI now |
 
-RUNTIMES
+In that run `.ci/run` took 7,903 s of wall time on 8 cores: 6,295 s for the spec check of signoff/oleslope.toml, 1,569 s for its six planted faults, and under a minute for signoff/oleslope_core.toml. For part of that time a model bench and two make targets at the lowest priority shared the machine. The C_int fault reruns the model bench at every corner, two corners at a time, and that bench's three code sweeps then ran one after the other (about 5 of its 10 minutes at tt); they now run side by side. Without the rows moved out (10,433 core-s) and with the sweeps side by side, the next run is estimated at about 95 minutes, which is an estimate from this run's figures and not a measurement. Either way CI stays over the plan's 30 minutes on 8 cores and over the 10,000 core-seconds that a 2-core machine allows.
 
 `make ripple-rows` and `make comparator-mismatch` run the rows that were moved out, and `signoff/pending` keeps ci-wall-time open with these figures.
 
