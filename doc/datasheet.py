@@ -651,9 +651,11 @@ def render(runs, facts, plots):
         ["clk", "in", f"{clock_mhz:g} MHz, {100 * deck['duty']:.0f}% duty"],
         ["rst_n", "in", "asynchronous reset, active low"],
         ["en", "in", "high to convert continuously"],
+        ["chop", "in", "high for chop mode, latched at clock 0 of each frame"],
         [f"code[{rtl['bits'] - 1}:0]", "out", "result of the last frame"],
         ["valid", "out", "one-clock pulse when a new code is written"],
-        ["ovf, udf", "out", "over-range and under-range flags of the last frame"],
+        ["ovf, udf", "out", "over-range and under-range flags of the last code"],
+        ["paired", "out", "high with a chop-mode code that combines two frames, low with a frame's own code"],
     ], [12, 10, 60]))
 
     text.append(section("Conversion frame"))
@@ -678,7 +680,15 @@ def render(runs, facts, plots):
                 f"If all {strobes} strobes of DEINTEGRATE find OUT below INN, VIN lies above full scale, the code is "
                 f"{codes - 1} and ``ovf`` is set. If the comparator has already tripped at the last strobe of INTEGRATE, VIN "
                 f"lies below VCM, DEINTEGRATE is skipped, the code is 0 and ``udf`` is set. Either flag applies to that "
-                f"frame alone.\n")
+                f"frame alone.\n\n"
+                f"With ``chop`` high the OTA's chopper flips at the start of clock 1 of every frame, while C_int is "
+                f"shorted, so consecutive frames convert with opposite signs of the OTA's input offset. Each code then "
+                f"combines the count of its frame with the count of the frame before as N_low + (N_high - N_low) / 2, the "
+                f"division truncated toward zero, where N_low is the count with PHI_CHOP low, and ``paired`` is high. The "
+                f"first code after ``rst_n``, after ``en`` rises or after ``chop`` changes is its frame's own, with "
+                f"``paired`` low. When one frame of a pair is out of range, the other frame's count is moved by half the "
+                f"difference of the last pair with neither out of range, and the result is clamped and flagged. The rate "
+                f"stays one code a frame, and a step of VIN settles in two codes.\n")
 
     text.append(section("Results"))
     text.append("``signoff`` judges every row at each corner that the row names, and the tables below give the worst "
