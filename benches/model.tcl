@@ -129,16 +129,20 @@ proc start {name} {
     exec sh -c "cd '$run' && { timeout $limit ngspice -b $name.sp > $name.log 2>&1; echo \$? > $name.status; }" &
 }
 
-# wait for a deck started in the background and check its log
-# ngspice's own time-out ends a hung run, so the wait ends too.
-proc finish {name} {
-    global run
-    set status [file join $run $name.status]
-    while {![file exists $status] || [file size $status] == 0} { after 2000 }
+# wait for a background run's status file and return its exit code
+# The run's own time-out ends a hung run, so the wait ends too.
+proc wait_status {status} {
+    while {![file exists $status] || [file size $status] == 0} { after 1000 }
     set handle [open $status]
     set code [string trim [read $handle]]
     close $handle
-    if {$code ne "0"} { fail "ngspice stopped on $name (see [file join $run $name.log])" }
+    return $code
+}
+
+# wait for a deck started in the background and check its log
+proc finish {name} {
+    global run
+    if {[wait_status [file join $run $name.status]] ne "0"} { fail "ngspice stopped on $name (see [file join $run $name.log])" }
     return [check_log $name]
 }
 
@@ -227,12 +231,7 @@ proc start_sweep {name inputs {chop 0} {frames 1} {offset_mv 0}} {
 # wait for a model sweep and return its lines, one a frame
 proc finish_sweep {name expected} {
     global run
-    set status [file join $run $name.sweep_status]
-    while {![file exists $status] || [file size $status] == 0} { after 1000 }
-    set handle [open $status]
-    set code [string trim [read $handle]]
-    close $handle
-    if {$code ne "0"} { fail "model run $name stopped (see [file join $run $name.vvp.log])" }
+    if {[wait_status [file join $run $name.sweep_status]] ne "0"} { fail "model run $name stopped (see [file join $run $name.vvp.log])" }
     set handle [open [file join $run $name.txt]]
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
