@@ -187,6 +187,7 @@ These are the plan's budgets for the blocks, tighter than the specification, and
 | Reference line change | 1% | 1.34% at ss_cold, -40 C, and 1.36% at ss, 1.62 V, 125 C with low passives | reference bench, `make crossings` |
 | Comparator gate capacitance on INN | about 50 fF | 72 to 74 fF | comparator bench, cin_ff |
 | Comparator supply current | 40 uA | 66.3 uA at ff_hot (38.8 uA at tt), with its two added gain stages | comparator bench, its bias input excluded |
+| CI's cost | 10,000 core-s for the whole `.ci/run`, within 30 minutes on 8 cores | 49,603 core-s in the spec check's runs, 7,903 s of wall time | CI's run of commit db2ab04 |
 
 ## Conversion frame
 
