@@ -687,7 +687,9 @@ def render(runs, facts, plots):
                 f"division truncated toward zero, where N_low is the count with PHI_CHOP low, and ``paired`` is high. The "
                 f"first code after ``rst_n``, after ``en`` rises or after ``chop`` changes is its frame's own, with "
                 f"``paired`` low. When one frame of a pair is out of range, the other frame's count is moved by half the "
-                f"difference of the last pair with neither out of range, and the result is clamped and flagged. The rate "
+                f"difference of the last pair with neither out of range, and the result is clamped and flagged. Until "
+                f"such a pair has been seen since the restart, the code is that frame's own count with ``paired`` low, so "
+                f"near either end of the range the code keeps one frame's offset and can fall as VIN rises. The rate "
                 f"stays one code a frame, and a step of VIN settles in two codes.\n")
 
     text.append(section("Results"))

@@ -88,7 +88,7 @@ The project adds rows of its own from its design reviews:
 | model_chop_missing_codes, model_chop_missing_codes_high_offset | no missing code | none, with a chopped offset of 0.65 and of 1.5 mV | each corner | model |
 | model_chop_inl, model_chop_inl_high_offset | at most 1 LSB | 0.15 to 0.18 LSB at 0.65 mV, 0.61 to 0.71 LSB at 1.5 mV | each corner | model |
 
-With a chopped offset of 0.65 mV every chop-mode code of the model lies between 0.87 and 1.13 LSB wide, which is the sweep's resolution of 1/16 LSB at each of its two transitions. At 1.5 mV the same holds above code 1, and code 1 is up to 1.50 LSB wide, because the sweep rises from below zero after a restart, so the frame that is under range has no difference to borrow yet and the other frame's own count stands (the rule of the Chop mode section). The end-point INL takes code 1's transition as its end, which is most of the 0.6 to 0.7 LSB.
+With a chopped offset of 0.65 mV every chop-mode code of the model lies between 0.87 and 1.13 LSB wide, which is the sweep's resolution of 1/16 LSB at each of its two transitions. At 1.5 mV the same holds above code 1, and code 1 is up to 1.50 LSB wide, because the sweep rises from below zero after a restart, so the frame that is under range has no difference to borrow yet and the other frame's own count stands (the rule of the Chop mode section). The end-point INL takes code 1's transition as its end, which is most of the 0.6 to 0.7 LSB. Each width is counted from the number of the sweep's inputs that give the code, so these widths do not show a code that steps back as VIN rises, as one can near zero scale after a restart.
 
 The ripple bench also prints the ripple's own share of OUT less INN at the strobe nearest the crossing in each rippled frame, less the same strobe in the clean frame in the same chopper state. Over the CI rows it lies between -0.22 and +0.90 mV, the largest where the ripple meets the strobe 57.5 ns after a rising edge in the third rippled frame at ss_cold (the locked row's 62.5 ns run), which moves that frame's own count by +1 LSB while the pairs hold. With the chopper flipping inside the slopes it reached -6.7 mV where a falling edge ended on each flip.
 
@@ -96,7 +96,7 @@ Moved out of CI for CI's time, with their figures from the same run: comparator_
 
 ### Open items
 
-`signoff/pending` lists what is not met or not built. The chopper's switches still have the sizes that were chosen for flips inside the slopes, so the OTA's phase margin at two crossing corners (50.3 deg at ss_hot, 54.7 deg at ff_low_hot) stays below the 55 deg that its row holds at the CI corners, and the chopper's halves are not yet drawn symmetric in D1 and D2. CI takes longer than the plan's 30 minutes on 8 cores, and some project rows run as make targets for that reason (see Simulation cost). The crossings, the offset split, the range run and the linearity sweep have not been rerun in chop mode. The 10-bit mode and power-down are not built.
+`signoff/pending` lists what is not met or not built. At two crossing corners the OTA's phase margin stays below the 55 deg that its row holds at the CI corners (50.3 deg at ss_hot, 54.7 deg at ff_low_hot), and it also fails at ss, 1.62 V, -40 C with low passives, a crossing that the crossing set does not yet hold. Low passives with slow devices are where the margin is lowest. The chopper's switches still have the sizes that were chosen for flips inside the slopes, and its halves are not yet drawn symmetric in D1 and D2. CI takes longer than the plan's 30 minutes on 8 cores, and some project rows run as make targets for that reason (see Simulation cost). The crossings, the offset split, the range run and the linearity sweep have not been rerun in chop mode. The 10-bit mode and power-down are not built.
 
 ## Core layout
 
@@ -165,7 +165,7 @@ Every figure lies within 0.004 LSB of the sweep's resolution of 1/32 LSB (0.031 
 
 `make datasheet` writes doc/datasheet.rst and its plots from the last `make test` and from simulations of its own (sweeps/plots.toml), with matplotlib installed into build/venv from the package registry.
 
-`make crossings` runs each block's shortest bench and one mid-scale conversion at the crossings of the specification's ranges (ss and ff at the other temperature end, ff at low supply, tt with high and with low passives), and `make mismatch-split` measures the OTA's and the comparator's offsets over the 30 fixed-seed samples. Their figures and conclusions are in the design notes on crossing corners and on the offset split. Both were last run with the chopper flipping inside the slopes, and neither has been rerun in chop mode. At the crossings the OTA's phase margin fell to 50.3 deg at ss_hot and 54.7 deg at ff_low_hot, below the 55 deg that its row holds at the CI corners, and this stands in `signoff/pending`.
+`make crossings` runs each block's shortest bench and one mid-scale conversion at the crossings of the specification's ranges (ss and ff at the other temperature end, ff at low supply, tt with high and with low passives), and `make mismatch-split` measures the OTA's and the comparator's offsets over the 30 fixed-seed samples. Their figures and conclusions are in the design notes on crossing corners and on the offset split. Both were last run with the chopper flipping inside the slopes, and neither has been rerun in chop mode. The OTA's phase margin at the crossings, below the 55 deg that its row holds at the CI corners, stands in `signoff/pending` (see Open items).
 
 ### Offsets under mismatch
 
@@ -212,7 +212,7 @@ With `chop` low every code is its own frame's count, the OTA runs with PHI_CHOP 
 
     code = N_low + (N_high - N_low) / 2,   the division truncated toward zero
 
-where N_low is the count of the frame with PHI_CHOP low and N_high that of the frame with it high. Ties go toward N_low, so every code is 1 LSB wide, and what is left of the offset is at most 0.5 LSB of either sign. `chop` is latched at clock 0 of each frame, and the rate stays one code a frame.
+where N_low is the count of the frame with PHI_CHOP low and N_high that of the frame with it high. While both frames of a pair are in range, ties go toward N_low, so every code is 1 LSB wide and what is left of the offset is at most 0.5 LSB of either sign. Near either end of the range one frame is out of range. The code is then the other frame's count moved by half the difference of the last pair with both frames in range, and until such a pair has been seen since the restart it is that frame's own count, which keeps its whole offset. So after a restart near either end the code can be off by a frame's offset and can fall as VIN rises. `chop` is latched at clock 0 of each frame, and the rate stays one code a frame.
 
 | Case | Code | `paired` |
 |---|---|---|
@@ -232,7 +232,7 @@ The result is clamped to 0..255 with `udf` below 0 and `ovf` above 255, and a fr
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the logic |
 | VIN | in | VCM to VCM + 0.5 V. Source resistance at most 5 kOhm (0.2 LSB of gain error at code 192), because it adds to R_int during INTEGRATE only. Buffer a source above that. |
 | VCM | in | 1.0 V common-mode reference |
-| VREFN | in | 0.5 V reference, sinks the de-integration current (at most 110 nA) |
+| VREFN | in | 0.5 V reference, sinks the de-integration current, 0.5 V over R_int, which is highest at ff_hot where R_int is lowest (see the model's parameters) |
 | clk | in | 4 MHz, 50% duty |
 | rst_n, en | in | asynchronous reset (active low), convert continuously |
 | chop | in | chop mode, latched at clock 0 of each frame |

@@ -51,7 +51,7 @@ The five crossings come from one run of `make crossings JOBS=6` on commit b6d96b
 | conversion.code_error_lsb (vin_fs_0.5) | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
 | conversion.idd_ua (vin_fs_0.5) | 88 | 66 | 131 | 126 | 123 | 66.2 | 75 | 108 |
 
-The choppers cost the loop phase margin where the supply is low and the devices are hot. The OTA's phase margin is 50.3 deg at ss_hot and 54.7 deg at ff_low_hot, below the row's 55 deg, in both chopper states, against 63.9 and 61.5 deg before the choppers. The row ota_phase_margin is judged at the CI corners, where it holds (58.5 deg at ff_hot), so CI does not see this, and it stands in `signoff/pending`. The output chopper's switch sits in the mirror's gate line, where its Ron adds to the diode's 1/gm and lowers the mirror pole, and the input switches, now at minimum size for their charge, add a pole at the pair's gates. Both resistances rise at 1.62 V and 125 C. Wider output switches on the gate line are the first thing to try, because they do not reach INN.
+The OTA's phase margin is 50.3 deg at ss_hot and 54.7 deg at ff_low_hot, below the row's 55 deg, in both chopper states, against 63.9 and 61.5 deg before the choppers. It also fails at ss, 1.62 V, -40 C with low passives, a crossing that the set above does not yet hold, and low passives with slow devices are where the margin is lowest. The row ota_phase_margin is judged at the CI corners, where it holds (58.5 deg at ff_hot), so CI does not see this, and it stands in `signoff/pending`. The output chopper's switch sits in the mirror's gate line, where its Ron adds to the diode's 1/gm and lowers the mirror pole, and the input switches, now at minimum size for their charge, add a pole at the pair's gates. Both resistances rise at 1.62 V and 125 C. Wider output switches on the gate line are the first thing to try, because they do not reach INN.
 
 The row chopper_charge misses at every crossing but tt_low, as it does at the CI corners, and changes sign between the hot and the cold corners (the design note on the mid-scale code with the chopper running). Every other row holds at every crossing, and every mid-scale conversion reads 128 except at ss_cold, where it reads 129.
 
