@@ -187,7 +187,7 @@ These are the plan's budgets for the blocks, tighter than the specification, and
 | Reference line change | 1% | 1.34% at ss_cold, -40 C, and 1.36% at ss, 1.62 V, 125 C with low passives | reference bench, `make crossings` |
 | Comparator gate capacitance on INN | about 50 fF | 72 to 74 fF | comparator bench, cin_ff |
 | Comparator supply current | 40 uA | 66.3 uA at ff_hot (38.8 uA at tt), with its two added gain stages | comparator bench, its bias input excluded |
-| CI's cost | 10,000 core-s for the whole `.ci/run`, within 30 minutes on 8 cores | 49,603 core-s in the spec check's runs, 7,903 s of wall time | CI's run of commit db2ab04 |
+| CI's cost | 10,000 core-s for the whole `.ci/run`, within 30 minutes on 8 cores | about 12,050 core-s, 1,956 s of wall time | CI's run of commit bed550d |
 
 ## Conversion frame
 
@@ -252,24 +252,23 @@ The sequencer drives the analog part through these internal phases, all 0 V or V
 
 ## Simulation cost
 
-Chop mode needs two frames for every conversion code, and the ripple bench needs a clean frame in each chopper state before the frames it judges, so CI's time is set by the cost of a frame of the whole converter. In CI's run below a two-frame conversion took 296 to 500 s of one core and a six-frame ripple run 910 to 1,560 s, about 150 to 250 s a frame with eight runs sharing eight cores, against 65 s for the first release's frame run alone. Where that time goes is in the design note on the cost of a frame in chop mode. The benches run with a 10 ns maximum step, ngspice's default tolerances and xtrtol 7, which move no code boundary by 0.05 LSB (the design note on the conversion time step).
+Chop mode needs two frames for every conversion code, and the ripple bench needs a clean frame in each chopper state before the frames it judges, so CI's time is set by the cost of a frame of the whole converter. In CI's run below a two-frame conversion took 75 to 116 s of one core and a six-frame ripple run 257 to 538 s, about 37 to 90 s a frame with eight runs sharing eight cores, against 65 s for the first release's frame run alone. The earlier run of commit db2ab04, with other runs sharing the machine, took 150 to 250 s a frame. Where the time goes is in the design note on the cost of a frame in chop mode. The benches run with a 10 ns maximum step, ngspice's default tolerances and xtrtol 7, which move no code boundary by 0.05 LSB (the design note on the conversion time step).
 
-The table gives each bench's runs in CI's run of commit db2ab04 on a clean clone with an empty HOME, which still held the rows that are now make targets, and the core-seconds of its runs (ngspice's analysis time of each run, or the wall time of a command bench's run).
+The table gives each bench's runs in CI's run of commit bed550d on a clean clone with an empty HOME and nothing else running on the machine, and the core-seconds of its runs: ngspice's analysis time of each run, or the wall time of a command bench's run, which for the model bench counts less than the cores that its decks and sweeps hold side by side.
 
-| Bench | Runs | Frames a run | Core-s | In CI now |
-|---|---|---|---|---|
-| conversion | 40 | 2 | 16,038 | all |
-| ripple | 23 | 6 | 24,843 | 14 runs, 16,393 core-s; 9 runs (8,450 core-s) in `make ripple-rows` |
-| model | 3 | 2 two-frame transistor conversions each, with its block runs and sweeps | 3,523 | all |
-| comparator_zero | 30 | | 1,983 | none, in `make comparator-mismatch` |
-| comparator_drift | 4 | | 1,202 | all |
-| logic | 1 | | 769 | all |
-| comparator | 3 | | 580 | all |
-| flow | 1 | | 424 | all |
-| ota, rz, reference, startup, switch, leakage | 35 | | 240 | all |
-| Sum | 140 | | 49,603 | 39,170 in CI now |
+| Bench | Runs | Frames a run | Core-s |
+|---|---|---|---|
+| conversion | 40 | 2 | 3,412 |
+| ripple | 14 | 6 | 4,922 |
+| model | 3 | 2 two-frame transistor conversions each, with its block runs and sweeps | 1,052 |
+| comparator_drift | 4 | | 431 |
+| logic | 1 | | 271 |
+| comparator | 3 | | 262 |
+| flow | 1 | | 230 |
+| ota, rz, reference, startup, switch, leakage | 35 | | 121 |
+| Sum | 101 | | 10,702 |
 
-In that run `.ci/run` took 7,903 s of wall time on 8 cores: 6,295 s for the spec check of signoff/oleslope.toml, 1,569 s for its six planted faults, and under a minute for signoff/oleslope_core.toml. For part of that time a model bench and two make targets at the lowest priority shared the machine. The C_int fault reruns the model bench at every corner, two corners at a time, and that bench's three code sweeps then ran one after the other (about 5 of its 10 minutes at tt); they now run side by side. Without the rows moved out (10,433 core-s) and with the sweeps side by side, the next run is estimated at about 95 minutes, which is an estimate from this run's figures and not a measurement. Either way CI stays over the plan's 30 minutes on 8 cores and over the 10,000 core-seconds that a 2-core machine allows.
+In that run `.ci/run` took 1,956 s of wall time on 8 cores: 1,476 s for the spec check of signoff/oleslope.toml, 463 s for its six planted faults (about 1,350 core-s counted the same way, most of it in the C_int fault's three model benches and the three logic faults), and 17 s for the build, the measure tests and signoff/oleslope_core.toml. That is 32.6 minutes, over the plan's 30 minutes on 8 cores, and about 12,050 core-seconds, over the 10,000 that a 2-core machine allows. The rows moved to make targets took 10,433 core-s more in the run of commit db2ab04 (9 ripple runs, 8,450 core-s, and 30 comparator_zero runs, 1,983 core-s), with other runs sharing the machine.
 
 `make ripple-rows` and `make comparator-mismatch` run the rows that were moved out, and `signoff/pending` keeps ci-wall-time open with these figures.
 
